@@ -1,0 +1,2 @@
+.subckt fill_1 VGND VNB VPB VPWR
+.ends

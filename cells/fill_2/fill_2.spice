@@ -1,0 +1,2 @@
+.subckt fill_2 VGND VNB VPB VPWR
+.ends
