@@ -1,0 +1,1 @@
+# A rule table without sections

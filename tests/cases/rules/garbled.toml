@@ -1,0 +1,3 @@
+[site
+name = "ursa_sc"
+width = 0.48
