@@ -134,7 +134,7 @@ DIRECTION = Name(("horizontal", "vertical"))
 
 SCHEMA = {
     "site": {"name": Name(), "width": Length(), "height": Length(), "class": Name(("CORE", "PAD")),
-             "symmetry": Symmetry()},
+             "symmetry": Symmetry(), "cell_symmetry": Symmetry()},
     "grid": {"manufacturing": Rule()},
     "met1": {"direction": DIRECTION, "pitch": Length(), "offset": Coordinate(), "signal_tracks": Count(),
              "wire_width": Length()},
@@ -153,7 +153,7 @@ SCHEMA = {
         "via1_size", "via1_enclosure", "via1_enclosure_end",
         "nwell_width", "nwell_space", "nwell_enclose_pdiff", "ndiff_to_nwell",
         "implant_width", "implant_space", "implant_enclose_diff",
-        "lvtn_width", "lvtn_space", "diff_space", "poly_space")},
+        "lvtn_width", "lvtn_space", "lvtn_enclose_gate", "diff_space", "poly_space")},
 }
 
 
@@ -423,8 +423,8 @@ def check_relations(table, derived):
     require(lvtn["top"] <= height, ["lvtn.top", "site.height"], "lvtn reaches above the cell")
     require(lvtn["top"] - lvtn["bottom"] >= kit["lvtn_width"], ["lvtn.bottom", "lvtn.top", "kit.lvtn_width"],
             f"lvtn band is {number(lvtn['top'] - lvtn['bottom'])} high, less than {number(kit['lvtn_width'])}")
-    require(2 * lvtn["edge_gap"] >= kit["lvtn_space"], ["lvtn.edge_gap", "kit.lvtn_space"],
-            f"two cells stopping lvtn short leave {number(2 * lvtn['edge_gap'])}, less than {number(kit['lvtn_space'])}")
+    require(lvtn["edge_gap"] >= kit["lvtn_space"], ["lvtn.edge_gap", "kit.lvtn_space"],
+            f"a cell stopping lvtn short beside one whose lvtn reaches the edge leaves {number(lvtn['edge_gap'])}, less than {number(kit['lvtn_space'])}")
     for key, gap in (("lvtn.bottom", 2 * lvtn["bottom"]), ("lvtn.top", 2 * (height - lvtn["top"]))):
         require(gap == 0 or gap >= kit["lvtn_space"], [key, "kit.lvtn_space"],
                 f"lvtn of two rows sharing a rail are {number(gap)} apart, less than {number(kit['lvtn_space'])}")

@@ -407,7 +407,7 @@ def relational_cases():
           "kit.nwell_enclose_pdiff"], "p-device"),
         ("lvtn width", {"kit.lvtn_width": lvtn_top - lvtn_bottom + g / 10}, {"kit.lvtn_width": lvtn_top - lvtn_bottom},
          ["lvtn.bottom", "lvtn.top", "kit.lvtn_width"], "lvtn band"),
-        ("lvtn edge gap", {"kit.lvtn_space": 2 * edge_gap + g / 10}, {"kit.lvtn_space": 2 * edge_gap},
+        ("lvtn edge gap", {"kit.lvtn_space": edge_gap + g / 10}, {"kit.lvtn_space": edge_gap},
          ["lvtn.edge_gap", "kit.lvtn_space"], "stopping lvtn short"),
         ("lvtn at VGND", {"lvtn.bottom": lvtn_half - g}, {"lvtn.bottom": lvtn_half},
          ["lvtn.bottom", "kit.lvtn_space"], "sharing a rail"),
@@ -505,7 +505,10 @@ def flatten(table):
     words = {}
     for section, keys in table.items():
         for key, value in keys.items():
-            items = value if isinstance(value, list) else [value]
+            if isinstance(value, str):
+                items = value.split()
+            else:
+                items = value if isinstance(value, list) else [value]
             words[f"{section}.{key}"] = [str(item) if isinstance(item, str) else item for item in items]
     return words
 

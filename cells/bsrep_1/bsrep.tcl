@@ -9,7 +9,7 @@ namespace eval bsrep {}
 # flipped row's well above and of a mirrored island below.
 proc bsrep::bands {} {
     set rail [expr {[ursa::get rails.width] / 2.0}]
-    set lvtn_margin 0.18
+    set lvtn_margin [ursa::get kit.lvtn_enclose_gate]
     set gate_row [ursa::track 4]
     set space [ursa::get kit.nwell_space]
     set enclose [ursa::get kit.nwell_enclose_pdiff]
@@ -268,4 +268,3 @@ set sizes [dict create taps 1 \
     MND {1.3 0.5} MNC {1.3 0.5} \
     MNO {1.3 0.35 4} MPO {0.5 0.35 1}]
 puts "bsrep_1 width [bsrep::draw bsrep_1 $sizes]"
-quit -noprompt

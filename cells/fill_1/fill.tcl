@@ -11,4 +11,3 @@ foreach sites {1 2} {
     ursa::marker
     ursa::finish build/gds build/lef
 }
-quit -noprompt

@@ -8,4 +8,3 @@ ursa::nwell
 ursa::implants [ursa::well_taps [expr {$width / 2.0}]]
 ursa::marker
 ursa::finish build/gds build/lef
-quit -noprompt

@@ -1,0 +1,40 @@
+# ursa-lane
+
+ursa-lane is a SKY130 standard-cell library for supplies of 0.5 V and below, and a bus macro
+built from it. The library's central cell is a bootstrapped repeater (bsrep) that drives long
+shielded wires with gate drive above the supply. The plan of the library is kept in
+doc/ and the open items in signoff/pending.
+
+## Requirements
+
+The project runs on a machine with the sky130A process kit under `$PDK_ROOT` and these tools
+on the path: Magic, Netgen, KLayout, ngspice, Python 3.11 and GNU make. Python packages are
+pinned in requirements.txt and installed into build/venv by make.
+
+The sign-off command `signoff` must also be on the path. It judges what the project builds
+and prints a verdict as its last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that every failing item is listed in signoff/pending with its reason.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | installs what is missing into build/venv and builds the cell layouts, LEF and SITE LEF |
+| `make check` | runs the pytest suite and `signoff run signoff/ursa_sc.toml` on what was just built |
+| `make views` | copies the built LEF into lib/lef and template/ for committing |
+
+Everything generated goes to build/, which is never committed. `.ci/run` runs `make check`
+from a clean clone.
+
+## Layout
+
+| path | contents |
+|---|---|
+| template/ | the cell template (rules.toml), its reader and the SITE LEF |
+| layout/ | Magic Tcl procedures shared by the generators |
+| cells/NAME/ | schematic, Verilog model and layout generator of each cell |
+| benches/ | SPICE benches and their scripts |
+| lib/ | committed LEF, Liberty and Verilog views |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | pytest suite, test cases and planted faults |
+| doc/ | datasheet, studies and the design review table |
