@@ -1,0 +1,20 @@
+// Functional model of the bsrep_1 bootstrapped repeater.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module bsrep_1 (
+    input  wire A,
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB,
+`endif
+    output wire X
+);
+
+    buf (X, A);
+
+endmodule
+
+`default_nettype wire
