@@ -13,10 +13,10 @@ proc bsrep::bands {} {
     set gate_row [ursa::track 4]
     set space [ursa::get kit.nwell_space]
     set enclose [ursa::get kit.nwell_enclose_pdiff]
-    set nbottom [expr {max([ursa::get lvtn.bottom] + $lvtn_margin, $rail + [ursa::get kit.li1_space] + 2 * $::ursa::li_end - $::ursa::contact_diff)}]
+    set nbottom [expr {max([ursa::get lvtn.bottom] + $lvtn_margin, $rail + [ursa::get kit.li1_space] + $::ursa::li_end - $::ursa::contact_diff)}]
     set ntop [expr {$gate_row - $::ursa::contact / 2.0 - $::ursa::poly_contact_diff}]
     set pbottom [expr {max([ursa::get nwell.bottom] + $enclose, [ursa::get implant.boundary] + [ursa::get kit.implant_enclose_diff])}]
-    set ptop [expr {min([ursa::get lvtn.top] - $lvtn_margin, [ursa::height] - $rail - [ursa::get kit.li1_space] - 2 * $::ursa::li_end + $::ursa::contact_diff)}]
+    set ptop [expr {min([ursa::get lvtn.top] - $lvtn_margin, [ursa::height] - $rail - [ursa::get kit.li1_space] - $::ursa::li_end + $::ursa::contact_diff)}]
     set island_top [expr {[ursa::height] - [ursa::get nwell.overhang] - $space}]
     set island_bottom [expr {$space / 2.0}]
     return [dict create nbottom [ursa::ongrid $nbottom] ntop [ursa::ongrid $ntop] \
@@ -101,42 +101,90 @@ proc bsrep::inverter {x0 spec out out_track} {
     return [dict create x1 $right pc $pcx nrow $nrow prow $prow p_x1 [dict get $prow x1]]
 }
 
-# ISLAND CAPACITOR
-# A pfet capacitor in an n-well island tied to its S/D: a well tap at the island's left end,
-# then the fingers. Each gate is contacted above the island and dropped in li over its own
-# channel to gate_track. Returns the island's extent so far and the row.
-proc bsrep::island_capacitor {x0 spec gate_net gate_track plate_net plate_track} {
+# FINGER STRIP
+# A row of fingers of one device. The S/D stripes alternate between two nets, each given as
+# {net rail} (stretched into its rail) or {net track} (contacted to that met1 track). Every
+# gate has its own poly contact on gate_track, so gates must be long enough for a stripe
+# stretched past them.
+proc bsrep::strip {type x0 y0 w l m even odd gate gate_track} {
+    set row [ursa::fingers $type $x0 $y0 $w $l $m]
+    set index 0
+    foreach x [dict get $row sd] {
+        lassign [expr {$index % 2 == 0 ? $even : $odd}] net where
+        if {$where eq "rail"} {
+            bsrep::stretch $row $index [expr {$type eq "nfetlvt" ? 0 : [ursa::height]}]
+        } else {
+            set y [ursa::track $where]
+            set half [expr {$::ursa::contact / 2.0}]
+            lassign [dict get $row li] lo hi
+            if {$y + $half > $hi} { bsrep::stretch $row $index [expr {$y + $half}] }
+            if {$y - $half < $lo} { bsrep::stretch $row $index [expr {$y - $half}] }
+            ursa::connect $net $where $x
+        }
+        incr index
+    }
+    for {set index 0} {$index < $m} {incr index} {
+        bsrep::gate_up $row $index [ursa::track $gate_track] [list $gate $gate_track]
+    }
+    return $row
+}
+
+# ISLAND
+# An n-well island tied to plate_net: well taps at both ends and between groups of capacitor
+# fingers, so that no p-diffusion is far from a tap, then any further strips. Capacitor gates
+# are contacted above the island and dropped in li over their own channels to gate_track.
+proc bsrep::island_tap {x y0 y1 net track} {
+    set half [expr {$::ursa::contact / 2.0}]
+    set tap_x [expr {$x + $half + 0.005}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    ursa::tap_column nsd nsc $tap_x [expr {$cy - $half - $::ursa::tap_contact_end}] [expr {$cy + $half + $::ursa::tap_contact_end}]
+    set track_y [ursa::track $track]
+    ursa::rect li [expr {$tap_x - $half}] [expr {min($cy - $half - $::ursa::li_end, $track_y - $half)}] \
+        [expr {$tap_x + $half}] [expr {max($cy + $half + $::ursa::li_end, $track_y + $half)}]
+    ursa::connect $net $track $tap_x
+    return [list $x [expr {$tap_x + $half + 0.005}]]
+}
+
+proc bsrep::island {x0 spec gate_net gate_track plate_net plate_track group} {
     set b [bsrep::bands]
     lassign $spec w l m
-    set enclose [ursa::get kit.nwell_enclose_pdiff]
     set half [expr {$::ursa::contact / 2.0}]
     set ptop [dict get $b island_ptop]
     set y0 [expr {$ptop - $w}]
     if {$y0 < [dict get $b island_pbottom] - 1e-6} {
         error "bsrep: capacitor width $w does not fit the island band"
     }
-
-    set tap_x [expr {$x0 + $enclose + $half + 0.005}]
-    set cy [expr {($y0 + $ptop) / 2.0}]
-    ursa::tap_column nsd nsc $tap_x [expr {$cy - $half - $::ursa::tap_contact_end}] [expr {$cy + $half + $::ursa::tap_contact_end}]
-    set track_y [ursa::track $plate_track]
-    ursa::rect li [expr {$tap_x - $half}] [expr {min($cy - $half - $::ursa::li_end, $track_y - $half)}] \
-        [expr {$tap_x + $half}] [expr {max($cy + $half + $::ursa::li_end, $track_y + $half)}]
-    ursa::connect $plate_net $plate_track $tap_x
-
-    set start [expr {$tap_x + $half + 0.005 + [ursa::get kit.diff_space]}]
-    set row [ursa::fingers pfetlvt $start $y0 $w $l $m]
     set row_y [dict get $b gate_row]
-    for {set index 0} {$index < $m} {incr index} {
-        set g [bsrep::gate_up $row $index $row_y]
-        set ty [ursa::track $gate_track]
-        ursa::rect li [expr {$g - $half}] [expr {$ty - $half}] [expr {$g + $half}] $row_y
-        ursa::connect $gate_net $gate_track $g
+    set space [ursa::get kit.diff_space]
+    set taps {}
+    set x [expr {$x0 + [ursa::get kit.nwell_enclose_pdiff]}]
+    set left $m
+    while {$left > 0} {
+        set tap [bsrep::island_tap $x $y0 $ptop $plate_net $plate_track]
+        lappend taps $tap
+        set count [expr {min($left, $group)}]
+        set row [ursa::fingers pfetlvt [expr {[lindex $tap 1] + $space}] $y0 $w $l $count]
+        for {set index 0} {$index < $count} {incr index} {
+            set g [bsrep::gate_up $row $index $row_y]
+            set ty [ursa::track $gate_track]
+            ursa::rect li [expr {$g - $half}] [expr {$ty - $half}] [expr {$g + $half}] $row_y
+            ursa::connect $gate_net $gate_track $g
+        }
+        foreach sd [dict get $row sd] {
+            ursa::connect $plate_net $plate_track $sd
+        }
+        set x [expr {[dict get $row x1] + $space}]
+        incr left -$count
     }
-    foreach x [dict get $row sd] {
-        ursa::connect $plate_net $plate_track $x
-    }
-    return [dict create x0 $x0 x1 [dict get $row x1] row $row tap_x1 [expr {$tap_x + $half + 0.005}]]
+    return [dict create x0 $x0 next $x y0 $y0 taps $taps]
+}
+
+# Closes an island with a last well tap at x and returns its right edge
+proc bsrep::island_end {island x plate_net plate_track} {
+    set tap [bsrep::island_tap $x [dict get $island y0] [dict get [bsrep::bands] island_ptop] $plate_net $plate_track]
+    dict lappend island taps $tap
+    dict set island x1 [expr {[lindex $tap 1] + [ursa::get kit.nwell_enclose_pdiff]}]
+    return $island
 }
 
 # DRAWING
@@ -154,10 +202,8 @@ proc bsrep::draw {name sizes} {
     set to_well [ursa::get kit.ndiff_to_nwell]
     set enclose [ursa::get kit.nwell_enclose_pdiff]
     set nwell_space [ursa::get kit.nwell_space]
-    set half [expr {$::ursa::contact / 2.0}]
-    set row_y [dict get $b gate_row]
-    set g_row [ursa::track 5]
     set tap_width [expr {[ursa::get tap.sites] * [ursa::get site.width]}]
+    set group [dict get $sizes group]
     set holes {}
 
     set x [ursa::get keepout.diff_side]
@@ -173,48 +219,31 @@ proc bsrep::draw {name sizes} {
 
     # VA island with CB2
     set x [expr {max([dict get $input x1] + $to_well, [dict get $input p_x1] + $enclose + $nwell_space)}]
-    set va [bsrep::island_capacitor $x [dict get $sizes CB2] VBN 0 VA 1]
-    set va_x1 [expr {[dict get $va x1] + $enclose}]
+    set va [bsrep::island $x [dict get $sizes CB2] VBN 0 VA 1 $group]
+    set va [bsrep::island_end $va [dict get $va next] VA 1]
 
-    # VBP island: CB1, then VPWR | MPC (G) | VBP | MPD (A) | G
-    set x [expr {$va_x1 + $nwell_space}]
-    set vbp [bsrep::island_capacitor $x [dict get $sizes CB1] VA 1 VBP 2]
-    lassign [dict get $sizes MPC] wpc lpc
-    lassign [dict get $sizes MPD] wpd lpd
+    # VBP island: CB1, then MPC (VPWR | VBP) and MPD (G | VBP)
+    set x [expr {[dict get $va x1] + $nwell_space}]
+    set vbp [bsrep::island $x [dict get $sizes CB1] VA 1 VBP 2 $group]
+    lassign [dict get $sizes MPC] wpc lpc mpc_count
+    lassign [dict get $sizes MPD] wpd lpd mpd_count
     set ptop [dict get $b island_ptop]
-    set x [expr {[dict get $vbp x1] + $diff_space}]
-    set mpc [ursa::fingers pfetlvt $x [expr {$ptop - $wpc}] $wpc $lpc 1]
-    set mpd [ursa::fingers pfetlvt [expr {[lindex [dict get $mpc sd] 1] - $half - $::ursa::contact_gate}] [expr {$ptop - $wpd}] $wpd $lpd 1]
-    if {abs($wpc - $wpd) > 1e-6} {
-        error "bsrep: MPC and MPD share a diffusion and need one width"
-    }
-    bsrep::gate_up $mpc 0 $g_row {G 5}
-    bsrep::gate_up $mpd 0 $row_y {A 4}
-    bsrep::stretch $mpc 0 [ursa::height]
-    ursa::connect VBP 2 [lindex [dict get $mpc sd] 1]
-    bsrep::stretch $mpd 1 $g_row
-    ursa::connect G 5 [lindex [dict get $mpd sd] 1]
-    set vbp_x1 [expr {[dict get $mpd x1] + $enclose}]
+    set x [dict get $vbp next]
+    set mpc [bsrep::strip pfetlvt $x [expr {$ptop - $wpc}] $wpc $lpc $mpc_count {VPWR rail} {VBP 2} G 5]
+    set x [expr {[dict get $mpc x1] + $diff_space}]
+    set mpd [bsrep::strip pfetlvt $x [expr {$ptop - $wpd}] $wpd $lpd $mpd_count {G 5} {VBP 2} A 4]
+    set vbp [bsrep::island_end $vbp [expr {[dict get $mpd x1] + $diff_space}] VBP 2]
 
-    # G | MND (A) | VBN | MNC (G) | VGND
-    lassign [dict get $sizes MND] wnd lnd
-    lassign [dict get $sizes MNC] wnc lnc
-    if {abs($wnd - $wnc) > 1e-6} {
-        error "bsrep: MND and MNC share a diffusion and need one width"
-    }
-    set x [expr {$vbp_x1 + $to_well}]
-    set ny0 [expr {[dict get $b ntop] - $wnd}]
-    set mnd [ursa::fingers nfetlvt $x $ny0 $wnd $lnd 1]
-    set mnc [ursa::fingers nfetlvt [expr {[lindex [dict get $mnd sd] 1] - $half - $::ursa::contact_gate}] $ny0 $wnc $lnc 1]
-    bsrep::gate_up $mnd 0 $row_y {A 4}
-    bsrep::gate_up $mnc 0 $g_row {G 5}
-    bsrep::stretch $mnd 0 $g_row
-    ursa::connect G 5 [lindex [dict get $mnd sd] 0]
-    ursa::connect VBN 0 [lindex [dict get $mnd sd] 1]
-    bsrep::stretch $mnc 1 0
+    # MND (G | VBN) and MNC (VBN | VGND)
+    lassign [dict get $sizes MND] wnd lnd mnd_count
+    lassign [dict get $sizes MNC] wnc lnc mnc_count
+    set x [expr {[dict get $vbp x1] + $to_well}]
+    set mnd [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnd}] $wnd $lnd $mnd_count {G 5} {VBN 0} A 4]
+    set x [expr {[dict get $mnd x1] + $diff_space}]
+    set mnc [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnc}] $wnc $lnc $mnc_count {VBN 0} {VGND rail} G 5]
 
     # output inverter, clear of the islands' wells; G steps down to the gate row before it
-    set cut [list [expr {[dict get $va x0] - $nwell_space}] [expr {$vbp_x1 + $nwell_space}]]
+    set cut [list [expr {[dict get $va x0] - $nwell_space}] [expr {[dict get $vbp x1] + $nwell_space}]]
     set x [expr {max([dict get $mnc x1] + $diff_space, [lindex $cut 1] + $enclose)}]
     set output [bsrep::inverter $x [dict create n [dict get $sizes MNO] p [dict get $sizes MPO]] X 3]
     set step_x [expr {$x - 0.25}]
@@ -228,26 +257,36 @@ proc bsrep::draw {name sizes} {
     set right [dict get $output x1]
     if {$own_taps} {
         set right [expr {$right + [ursa::get keepout.diff_side] + $tap_width}]
-        set sites [expr {int(ceil($right / [ursa::get site.width] - 1e-9))}]
-        ursa::frame $sites
+        ursa::frame [expr {int(ceil($right / [ursa::get site.width] - 1e-9))}]
         set holes [concat $holes [ursa::well_taps [expr {[ursa::width] - $tap_width / 2.0}]]]
     } else {
         ursa::frame [ursa::sites_for $right]
     }
+    if {!$own_taps && [ursa::width] > [ursa::get derived.tapless_width_max]} {
+        error "bsrep: $name is [ursa::width] um wide, past the tap reach, and needs its own taps"
+    }
     ursa::rails
     ursa::nwell [list $cut]
-    foreach island [list [list [dict get $va x0] $va_x1] [list [dict get $vbp x0] $vbp_x1]] {
-        lassign $island ix0 ix1
-        ursa::rect nwell $ix0 [dict get $b island_bottom] $ix1 [dict get $b island_top]
+    foreach island [list $va $vbp] {
+        ursa::rect nwell [dict get $island x0] [dict get $b island_bottom] [dict get $island x1] [dict get $b island_top]
     }
     if {!$own_taps} {
         ursa::well_labels [expr {[ursa::width] - 0.4}] [dict get $input pc]
     }
-    set hole_y0 [dict get $b island_bottom]
-    foreach island [list [list $va $va_x1] [list $vbp $vbp_x1]] {
-        lassign $island parts ix1
-        set split [expr {([dict get $parts tap_x1] + [lindex [dict get [dict get $parts row] sd] 0] - $half - $::ursa::contact_diff_end) / 2.0}]
-        lappend holes [list $split $hole_y0 $ix1 [ursa::get implant.boundary] PSDM]
+
+    # p implant over each island but its taps
+    set y0 [dict get $b island_bottom]
+    set y1 [ursa::get implant.boundary]
+    foreach island [list $va $vbp] {
+        set edges [list [dict get $island x0]]
+        foreach tap [dict get $island taps] {
+            lassign $tap tx0 tx1
+            lappend edges [expr {$tx0 - $diff_space / 2.0}] [expr {$tx1 + $diff_space / 2.0}]
+        }
+        lappend edges [dict get $island x1]
+        foreach {left right} [lrange $edges 2 end-2] {
+            lappend holes [list $left $y0 $right $y1 PSDM]
+        }
     }
     ursa::implants $holes
     ursa::lvtn
@@ -261,10 +300,10 @@ proc bsrep::draw {name sizes} {
 
 # SIZES
 # W, L and fingers of each device, as in the schematic
-set sizes [dict create taps 1 \
+set sizes [dict create taps 1 group 6 \
     MNI {1.3 0.35 3} MPI {0.5 0.35 1} \
-    CB2 {0.64 2.0 4} CB1 {0.64 2.0 4} \
-    MPC {0.5 0.5} MPD {0.5 0.5} \
-    MND {1.3 0.5} MNC {1.3 0.5} \
+    CB2 {0.64 2.0 8} CB1 {0.64 2.0 8} \
+    MPC {0.5 0.5 2} MPD {0.5 0.5 2} \
+    MND {1.3 0.5 2} MNC {1.3 0.5 1} \
     MNO {1.3 0.35 4} MPO {0.5 0.35 1}]
 puts "bsrep_1 width [bsrep::draw bsrep_1 $sizes]"
