@@ -1,14 +1,36 @@
 Bootstrap capacitor density
 ===========================
 
-The bootstrap capacitors CB1 and CB2 of bsrep_1 are inverted
-sky130_fd_pr__nfet_01v8_lvt gate capacitors with the gate on the higher node.
-CB1 has its gate on VBP and its source and drain on VA. CB2 has its gate on VA
-and its source and drain on VBN. Both bodies sit in the grounded substrate
-(VNB). The plan sized them at about 2 fF/um2 in the boosted state (ursa-lane
-architecture, section bsrep, and Design review of the architecture, finding 6).
-We measured the density for one finger shape that fits the 3.33 um row,
-W = 1.3 um and L = 2 um, with L = 1 um and 4 um at the worst corner.
+The bootstrap capacitors CB1 and CB2 of bsrep_1 are
+sky130_fd_pr__pfet_01v8_lvt gate capacitors. Each sits in an n-well island
+tied to its higher plate, with the gate on the lower plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - gate
+     - source, drain and n-well
+     - island junction on
+   * - CB1
+     - VA
+     - VBP
+     - VBP (part of Cp)
+   * - CB2
+     - VBN
+     - VA
+     - VA (driven)
+
+With the body on a plate, the device is a two-terminal capacitor and the
+whole gate charge couples the two plates. The only parasitic it adds is the
+junction of its island to the substrate. The islands sit in a band about
+1.2 um tall, so a finger is at most W = 0.85 um, and we measured L = 1, 2 and
+4 um.
+
+We first measured inverted sky130_fd_pr__nfet_01v8_lvt capacitors in the
+grounded substrate, the form the plan named (ursa-lane architecture, section
+bsrep, and Design review of the architecture, finding 6). Their figures are
+kept below for comparison. They show why the design moved to the pfet.
 
 Bias states
 -----------
@@ -20,79 +42,397 @@ about VDD and charge sharing leaves s VDD across the capacitor.
    :header-rows: 1
 
    * - state
-     - gate
-     - source and drain
-     - body
-   * - precharge (CB1 and CB2)
+     - CB1 gate (VA)
+     - CB1 well (VBP)
+     - CB2 gate (VBN)
+     - CB2 well (VA)
+   * - precharge
+     - 0
      - VDD
      - 0
-     - 0
-   * - CB1 boosted
+     - VDD
+   * - boosted
+     - VDD
      - (1 + s) VDD
-     - VDD
-     - 0
-   * - CB2 boosted
-     - 0
      - -s VDD
      - 0
 
-In the CB1 boosted state the channel sits VDD above the substrate, so the
-surface is depleted and most of the gate's capacitance goes to the body. In the
-CB2 boosted state the source and drain are forward biased by s VDD.
+In both capacitors the gate-to-well voltage goes from -VDD to -s VDD, so CB1
+and CB2 see the same charge. The bench gives the same coupling for both to
+within 0.00001 fF/um2, and the tables list one set.
 
 Method
 ------
 
 The bench (benches/cap_density.sp, run by benches/cap_density.py) drives the
-gate and the joined source and drain from two sources and reads every terminal
-current of three capacitors (L = 1, 2 and 4 um) through its own zero-volt
-source. One ngspice process covers each process corner (tt at 25 C, ss at
--40 C) with gmin and abstol at 1e-15 and chgtol at 1e-20.
+gate and the plate of each capacitor from two sources and reads every
+terminal current through its own zero-volt source. For the pfet the plate
+source drives the source, drain and n-well together. One ngspice process
+covers each process corner (tt at 25 C, ss at -40 C) with gmin and abstol at
+1e-15 and chgtol at 1e-20.
 
-* Small-signal values come from AC at 1 kHz with the gate or the source and
-  drain excited. Plate-to-plate is the S/D current per gate volt, gate-to-body
-  the body current per gate volt, and channel-to-body the body current per
-  S/D volt.
+* Small-signal values come from AC at 1 kHz with the gate or the plate
+  excited.
 * Large-signal values come from a transient that ramps both plates together
   from the precharge state to the boosted state in 1 us and holds for 1 us.
   The charge through each terminal is integrated.
 * The same charges are also obtained by integrating the small-signal
   capacitances along the path at 41 points.
 
+The coupling is the charge the driven plate pushes into the floating plate
+over the path, divided by the change of the voltage across the capacitor.
+This is CB in eta = CB/(CB + Cp). The rest of the floating plate's charge,
+divided by its own swing, is the floating-to-body part and belongs in Cp. For
+the pfet it stays below 0.003 fF/um2 in every case, as a two-terminal device
+requires.
+
 The source and drain junctions get a token area of 0.001 um2. With no area at
-all, BSIM4 substitutes a 1e-14 A junction, which passes about 2 nA at ss, -40 C
-with 0.3 V of forward bias and swamped the CB2 charges in the first runs. The
-real junctions belong to the extracted Cp and to bench bsrep_diode.
-
-Large-signal figures
---------------------
-
-The direct large-signal figures divide the charge through the S/D terminal
-by the swing of the gate-to-channel voltage, (1 - s) VDD, and the charge
-through the body terminal by the gate-to-body swing. For CB1 these overstate
-the coupling. The source and drain rise by VDD against the substrate, so the
-S/D terminal also carries the channel-to-body charge, which VA's driver
-supplies and which never reaches VBP.
-
-For sizing we therefore split the charge of the floating plate (VBP for CB1,
-VBN for CB2) in two parts.
-
-* Coupling is the transcapacitance from the driven plate into the floating
-  plate, averaged along the path. This is CB in eta = CB/(CB + Cp).
-* Floating-to-body is the rest of the floating plate's charge divided by its
-  own swing. It belongs in Cp. For CB1 it is the gate-to-body part on VBP, and
-  for CB2 the channel-to-body part on VBN.
-
-Together they reproduce the floating plate's transient charge exactly. Both
-kinds of figure are in the tables below.
+all, BSIM4 substitutes a 1e-14 A junction, which passes about 2 nA at ss,
+-40 C with 0.3 V of forward bias on the nfet's source and drain. On the pfet
+they sit at zero bias.
 
 Results
 -------
 
-All figures are in fF per um2 of drawn gate area (W L). They were made by
-``python3 benches/cap_density.py`` at commit 9903434.
+All figures are in fF per um2 of drawn gate area (W L), W = 0.85 um. They
+were made by ``python3 benches/cap_density.py`` at commit bee897e.
 
-Small-signal, L = 2 um:
+Small-signal, L = 2 um. Gate-to-S/D is the channel part and gate-to-well the
+body part of the plate current per gate volt. The boosted values hold for
+CB1 and CB2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - state
+     - s
+     - gate-to-S/D
+     - gate-to-well
+     - total
+   * - tt, 25 C
+     - 0.50
+     - precharge
+     -
+     - 2.81
+     - 0.98
+     - 3.80
+   * - tt, 25 C
+     - 0.50
+     - boosted
+     - 0.4 / 0.6
+     - 0.20 / 0.51
+     - 1.85 / 1.68
+     - 2.05 / 2.20
+   * - tt, 25 C
+     - 0.35
+     - precharge
+     -
+     - 0.82
+     - 1.56
+     - 2.38
+   * - tt, 25 C
+     - 0.35
+     - boosted
+     - 0.4 / 0.6
+     - 0.12 / 0.22
+     - 1.92 / 1.84
+     - 2.05 / 2.06
+   * - ss, -40 C
+     - 0.50
+     - precharge
+     -
+     - 0.21
+     - 1.78
+     - 2.00
+   * - ss, -40 C
+     - 0.50
+     - boosted
+     - 0.4 / 0.6
+     - 0.02 / 0.04
+     - 2.10 / 2.00
+     - 2.12 / 2.03
+   * - ss, -40 C
+     - 0.35
+     - precharge
+     -
+     - 0.05
+     - 1.95
+     - 2.00
+   * - ss, -40 C
+     - 0.35
+     - boosted
+     - 0.4 / 0.6
+     - 0.02 / 0.02
+     - 2.16 / 2.09
+     - 2.18 / 2.11
+
+At ss, -40 C the lvt pfet is at most weakly inverted even at 0.5 V, so its capacitance
+is the oxide in series with the depletion layer of the n-well, reached
+through the body terminal.
+
+Large-signal, precharge to boosted, CB1 and CB2. The S/D and well parts add up
+to the coupling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - s
+     - coupling, L = 1 um
+     - L = 2 um
+     - L = 4 um
+     - S/D part, L = 2 um
+     - well part, L = 2 um
+   * - tt, 25 C
+     - 0.50
+     - 0.4
+     - 2.76
+     - 2.57
+     - 2.54
+     - 1.06
+     - 1.51
+   * - tt, 25 C
+     - 0.50
+     - 0.6
+     - 3.04
+     - 2.80
+     - 2.77
+     - 1.42
+     - 1.38
+   * - tt, 25 C
+     - 0.35
+     - 0.4
+     - 2.22
+     - 2.13
+     - 2.11
+     - 0.36
+     - 1.77
+   * - tt, 25 C
+     - 0.35
+     - 0.6
+     - 2.28
+     - 2.17
+     - 2.15
+     - 0.46
+     - 1.72
+   * - ss, -40 C
+     - 0.50
+     - 0.4
+     - 2.06
+     - 2.02
+     - 2.00
+     - 0.07
+     - 1.95
+   * - ss, -40 C
+     - 0.50
+     - 0.6
+     - 2.03
+     - 1.99
+     - 1.97
+     - 0.09
+     - 1.90
+   * - ss, -40 C
+     - 0.35
+     - 0.4
+     - 2.11
+     - 2.08
+     - 2.06
+     - 0.03
+     - 2.05
+   * - ss, -40 C
+     - 0.35
+     - 0.6
+     - 2.08
+     - 2.05
+     - 2.03
+     - 0.03
+     - 2.02
+
+Sizing density
+--------------
+
+We size CB1 and CB2 with 1.99 fF/um2. This is the worst large-signal coupling
+at L = 2 um over both corners, both supplies and both values of s, found at
+ss, -40 C, 0.5 V and s = 0.6. A W = 0.85 um, L = 2 um finger then holds
+3.38 fF. L = 4 um gives 1.97 fF/um2 at the same point and L = 1 um 2.03 fF/um2.
+
+N-well junction
+---------------
+
+We took the junction from the n-well to p-well diode of the kit's combined
+model library, sky130_fd_pr__model__parasitic__diode_pd2nw. It is the one
+n-well junction model that the library loads with the transistors, and its
+area capacitance is the corner parameter sw_nw_pw_cj, so it follows the same
+tt and ss corners. Despite its name, it models the well and not a p+
+diffusion. Its cj, mj, pb, cjsw, mjsw and temperature coefficients equal
+those of sky130_fd_pr__model__parasitic__diode_ps2nw (p-substrate to n-well)
+in the kit's separate ngspice library, which the combined library does not
+load. The kit's pnp models use the same values for their n-well collector.
+
+The bench hangs two diodes of this model on the pfet plate source. One has
+100 um2 of area and no perimeter, the other the same area and 100 um of
+perimeter, and the perimeter part is their difference. A diode with no area
+cannot be used, because the model scales its series resistance by area and
+the diode then carries no current.
+
+Small-signal, at 1 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reverse bias (V)
+     - area, tt (fF/um2)
+     - perimeter, tt (fF/um)
+     - area, ss (fF/um2)
+     - perimeter, ss (fF/um)
+   * - 0.0
+     - 0.090
+     - 0.581
+     - 0.091
+     - 0.624
+   * - 0.1
+     - 0.083
+     - 0.558
+     - 0.085
+     - 0.603
+   * - 0.2
+     - 0.078
+     - 0.538
+     - 0.081
+     - 0.585
+   * - 0.3
+     - 0.073
+     - 0.522
+     - 0.077
+     - 0.569
+   * - 0.4
+     - 0.070
+     - 0.508
+     - 0.074
+     - 0.555
+   * - 0.5
+     - 0.067
+     - 0.495
+     - 0.071
+     - 0.543
+   * - 0.6
+     - 0.064
+     - 0.484
+     - 0.068
+     - 0.532
+   * - 0.7
+     - 0.062
+     - 0.475
+     - 0.066
+     - 0.522
+   * - 0.8
+     - 0.060
+     - 0.466
+     - 0.064
+     - 0.513
+
+Large-signal, over the VBP swing of CB1 from VDD to (1 + s) VDD. The last
+column is the junction per um2 of a long island 1.21 um tall (the 0.85 um
+finger and 0.18 um of n-well enclosure of the p+ diffusion on each side), as
+the area part plus twice the perimeter part over the height.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - s
+     - area (fF/um2)
+     - perimeter (fF/um)
+     - island, 1.21 um tall (fF/um2)
+   * - tt, 25 C
+     - 0.50
+     - 0.4
+     - 0.064
+     - 0.485
+     - 0.87
+   * - tt, 25 C
+     - 0.50
+     - 0.6
+     - 0.063
+     - 0.480
+     - 0.86
+   * - tt, 25 C
+     - 0.35
+     - 0.4
+     - 0.069
+     - 0.506
+     - 0.91
+   * - tt, 25 C
+     - 0.35
+     - 0.6
+     - 0.068
+     - 0.501
+     - 0.90
+   * - ss, -40 C
+     - 0.50
+     - 0.4
+     - 0.068
+     - 0.533
+     - 0.95
+   * - ss, -40 C
+     - 0.50
+     - 0.6
+     - 0.067
+     - 0.528
+     - 0.94
+   * - ss, -40 C
+     - 0.35
+     - 0.4
+     - 0.073
+     - 0.553
+     - 0.99
+   * - ss, -40 C
+     - 0.35
+     - 0.6
+     - 0.072
+     - 0.549
+     - 0.98
+
+The well allowance for CB1 is 0.99 fF per um2 of island area on VBP
+(ss, -40 C, 0.35 V, s = 0.4). Of this 0.07 fF/um2 is the bottom of the well
+and 0.91 fF/um2 its two long edges, so the sidewall dominates. Each end of
+an island adds 0.553 x 1.21 = 0.67 fF more. The allowance of 0.1 fF/um2 of
+island area used so far covers the bottom only.
+
+Magic's extraction rules in the kit's technology file give nwell an area
+capacitance of 120 aF/um2 (0.12 fF/um2) in every extraction style and no
+perimeter capacitance. A comment there notes that the value was not found in
+the extraction data. An extracted netlist therefore carries about the bottom
+part and misses the sidewall, which the diode model puts at 0.48 to 0.55 fF/um
+over the VBP swing. We add the sidewall of the VBP island to Cp from the
+figures above.
+
+The well costs CB1 much of its coupling. Each um of island length adds at most
+0.85 x 1.99 = 1.69 fF of CB1 and 2 x 0.553 + 1.21 x 0.073 = 1.19 fF of
+junction on VBP, so eta of CB1 is at most 1.69/(1.69 + 1.19) = 0.59 at
+ss, -40 C, 0.35 V, before any other Cp. That gives s = 0.13 from
+s = (2 eta - 1)/(2 - eta). For eta of 0.75 from the well alone, the island
+would have to be about 2.3 um tall. The junction of the CB2 island sits on
+VA, which is driven, and does not enter eta.
+
+Comparison with the nfet capacitor
+----------------------------------
+
+The nfet candidate (W = 1.3 um, gate on the higher node, source and drain on
+the lower node, body in the grounded substrate) was measured by the same
+bench. In the CB1 boosted state its channel sits VDD above the substrate, so
+the surface is depleted and most of the gate's capacitance goes to the
+substrate. The direct terminal figures also count the channel-to-body charge
+that the driven plate supplies, so for this device coupling and
+floating-to-body differ from the terminal figures.
+
+Small-signal, L = 2 um. Plate-to-plate is the S/D current per gate volt,
+gate-to-body the body current per gate volt, and channel-to-body the body
+current per S/D volt.
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +527,11 @@ Small-signal, L = 2 um:
      - 0.4 / 0.6
      - 0.85 / 1.60
      - 1.58 / 1.39
-     - 0.41 / 0.70
+     - 0.41 / 0.68
 
-Large-signal, precharge to boosted:
+Large-signal, precharge to boosted. The S/D charge is divided by the swing of
+the gate-to-channel voltage, (1 - s) VDD, and the body charge by the gate
+swing.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +550,7 @@ Large-signal, precharge to boosted:
      - CB1
      - 0.4 / 0.6
      - 2
-     - 3.33 / 3.93
+     - 3.32 / 3.93
      - 0.75 / 0.64
      - 4.75 / 6.32
      - 2.89 / 2.23
@@ -218,16 +560,16 @@ Large-signal, precharge to boosted:
      - 0.4 / 0.6
      - 2
      - 4.34 / 5.12
-     - 1.16 / 1.41
+     - 1.17 / 1.42
      - 3.56 / 3.00
-     - 1.13 / 1.39
+     - 1.13 / 1.38
    * - tt, 25 C
      - 0.35
      - CB1
      - 0.4 / 0.6
      - 2
      - 2.23 / 2.58
-     - 1.00 / 0.92
+     - 0.99 / 0.92
      - 3.31 / 4.36
      - 2.62 / 2.10
    * - tt, 25 C
@@ -254,7 +596,7 @@ Large-signal, precharge to boosted:
      - 0.4 / 0.6
      - 2
      - 3.33 / 4.34
-     - 0.91 / 1.21
+     - 0.92 / 1.21
      - 2.72 / 2.53
      - 1.26 / 1.45
    * - ss, -40 C
@@ -262,8 +604,8 @@ Large-signal, precharge to boosted:
      - CB1
      - 0.4 / 0.6
      - 2
-     - **1.23** / 1.47
-     - **1.21** / 1.15
+     - 1.23 / 1.46
+     - 1.20 / 1.14
      - 1.95 / 2.64
      - 2.27 / 1.93
    * - ss, -40 C
@@ -274,7 +616,7 @@ Large-signal, precharge to boosted:
      - 1.69 / 2.19
      - 0.53 / 0.67
      - 1.34 / 1.19
-     - 1.47 / 1.58
+     - 1.47 / 1.57
    * - ss, -40 C
      - 0.35
      - CB1
@@ -292,14 +634,14 @@ Large-signal, precharge to boosted:
      - 1.70 / 2.11
      - 0.66 / 0.78
      - 1.26 / 0.93
-     - 1.57 / 1.71
+     - 1.57 / 1.70
    * - ss, -40 C
      - 0.35
      - CB1
      - 0.4 / 0.6
      - 4
-     - 1.34 / 1.61
-     - 1.31 / 1.24
+     - 1.33 / 1.61
+     - 1.30 / 1.24
      - 2.06 / 2.82
      - 2.39 / 2.04
    * - ss, -40 C
@@ -310,29 +652,16 @@ Large-signal, precharge to boosted:
      - 1.93 / 2.50
      - 0.55 / 0.72
      - 1.56 / 1.42
-     - 1.53 / 1.64
+     - 1.52 / 1.64
 
-Worst case and sizing density
------------------------------
-
-The worst case is CB1 at ss, -40 C, 0.35 V and s = 0.4. Its coupling is
-1.23 fF/um2, and the gate-to-body part it adds to VBP is 1.21 fF/um2. We size
-CB1 and CB2 with 1.2 fF/um2, not the 2 fF/um2 of the plan. The terminal
-figures of the same case are 1.95 fF/um2 (S/D) and 2.27 fF/um2 (body).
-
-The length changes the density by less than 10%. At the worst case L = 1 um
-gives 1.32 fF/um2 and L = 4 um gives 1.34 fF/um2, against 1.23 fF/um2 at
-L = 2 um. L = 2 um sits on the boundary between two model bins (1 to 2 um and
-2 to 4 um), which may cause its dip. The sizing density of 1.2 fF/um2 covers
-all three lengths, so L can be chosen for layout.
-
-The gate-to-body part limits the boost more than the area does. With no other
-capacitance on VBP, eta of CB1 can be at most 1.23/(1.23 + 1.21) = 0.50 at this
-corner, which gives s = 0.01 from s = (2 eta - 1)/(2 - eta). The design rule eta of
-at least 0.75 therefore cannot be met by CB1 at ss, -40 C, 0.35 V, however large
-it is drawn. CB2 alone reaches eta of at most 0.76 (s = 0.42), and CB1 at tt,
-25 C, 0.5 V at most 0.82 (s = 0.53). This needs a decision on the capacitor before
-bsrep_1 is sized.
+The nfet capacitors cannot meet eta of at least 0.75 at the worst corner. At
+ss, -40 C, 0.35 V and s = 0.4 the coupling of the nfet CB1 is 1.23 fF/um2 and
+the gate-to-body part it adds to VBP is 1.20 fF/um2. With no other
+capacitance on VBP its eta is at most 1.23/(1.23 + 1.20) = 0.51, which gives
+s = 0.01, however large it is drawn. The nfet CB2 reaches eta of at most
+1.69/(1.69 + 0.53) = 0.76. CB1 and CB2 are therefore drawn as pfet_01v8_lvt
+capacitors in islands tied to their higher plate, whose coupling at the same
+point is 2.08 fF/um2 with no gate-to-body part.
 
 Checks
 ------
@@ -350,50 +679,72 @@ Checks
      - within 0.02%
      - 3%
    * - transient charges against the path integral of small-signal values
-     - within 1.2% (CB1) and 3.3% (CB2, s = 0.6)
+     - within 0.6% (nfet) and 0.13% (pfet)
      - 5%
    * - sum of the three terminal charges against the gate charge
-     - below 0.01%
+     - below 0.002%
      - 3%
-   * - plate-to-plate at Vg = 1.8 V, tt, 25 C, against Cox
+   * - nfet plate-to-plate at Vg = 1.8 V, tt, 25 C, against Cox
      - 7.66 against 8.32 fF/um2 (0.92)
      - 0.7 to 1.4
+   * - pfet gate capacitance at a gate 1.8 V below the well, tt, 25 C, against
+       Cox
+     - 7.79 against 8.16 fF/um2 (0.95)
+     - 0.7 to 1.4
+   * - n-well junction at zero bias against cj and cjsw, tt and ss
+     - within 0.001%
+     - 3%
+   * - n-well junction charge, edge of 10 us against 1 us
+     - within 0.02%
+     - 3%
+
+The pfet's Cox check is made at the same strong-inversion swing as the
+nfet's. In the precharge state the pfet holds only 3.80 fF/um2 at tt, 25 C,
+0.5 V (0.47 Cox) and 2.00 fF/um2 at ss, -40 C, 0.35 V (0.25 Cox), because it
+is at most weakly inverted there, so that state cannot be held to the same
+window.
 
 The kit models these devices quasi-statically (trnqsmod and acnqsmod are 0),
 so the model cannot show a slow channel response and the 10x slower stimulus
 gives the same answer by construction. A first-order estimate of the channel's
-response time, L squared over pi squared times the electron diffusivity (about
-8 cm2/s at 25 C), is near 0.5 ns at L = 2 um and 2 ns at L = 4 um, short
-against the edges of bsrep at these supplies.
+response time, L squared over pi squared times the carrier diffusivity, is
+below a few ns at L = 2 um, short against the edges of bsrep at these
+supplies. At ss, -40 C the pfet works in depletion, where the charge comes
+from the n-well through its tap and no channel has to form.
 
 Hand calculations:
 
-* Plate-to-plate before the boost. toxe is 4.148 nm in every nlowvt_model bin
-  of the kit's continuous model file, so Cox = 3.9 eps0/toxe = 8.32 fF/um2 and a
-  1.3 um by 2 um gate holds 21.6 fF. At Vg = 1.8 V the bench gives 7.66 fF/um2
-  (0.92 Cox, the rest being the effective-length and width corrections and the
-  inversion-layer and poly depletion). In the precharge state at tt, 25 C,
-  0.5 V it gives 5.82 fF/um2 (0.70 Cox), because the lvt device is only in
-  moderate inversion at 0.5 V.
-* Gate-to-body in the CB1 boosted state at tt, 25 C, 0.5 V, s = 0.4. With
-  ndep = 1.7e17 cm-3 and the gate 1.7 V above flat band (vfbcv = -1 V), the
-  surface potential settles near 1.35 V. The depletion layer is then 0.10 um
-  deep and gives 1.02 fF/um2, and in series with Cox 0.91 fF/um2. The bench
-  gives 1.00 fF/um2.
-* Large-signal. The transient charges match the path integral of the
-  small-signal capacitances, which is an independent second calculation of the
-  same charge.
+* Cox. toxe is 4.148 nm in every nlowvt_model bin and 4.23 nm in every
+  plowvt_model bin of the kit's continuous model file, so Cox = 3.9 eps0/toxe
+  is 8.32 and 8.16 fF/um2.
+* N-well junction at zero bias. cj is sw_nw_pw_cj, 9.0e-5 F/m2 at tt and
+  1.02e-4 F/m2 at ss, and cjsw is 5.822e-10 F/m scaled by sw_nw_pw_cj over
+  9.0e-5. ngspice scales both from 27 C with cta = 0.00165 and ctp = 0.0008
+  per K, which gives 0.0897 fF/um2 and 0.581 fF/um at tt, 25 C, and
+  0.0907 fF/um2 and 0.624 fF/um at ss, -40 C. The model states a reference
+  temperature of 30 C, which ngspice does not apply to this scaling. It would
+  change the figures by 0.5% at -40 C.
+* Gate-to-body of the nfet in the CB1 boosted state at tt, 25 C, 0.5 V,
+  s = 0.4. With ndep = 1.7e17 cm-3 and the gate 1.7 V above flat band
+  (vfbcv = -1 V), the surface potential settles near 1.35 V. The depletion
+  layer is then 0.10 um deep and gives 1.02 fF/um2, and in series with Cox
+  0.91 fF/um2. The bench gives 1.00 fF/um2.
 
 Limits of this study
 --------------------
 
-* The figures are for the schematic device only. Junctions, wiring and the
-  fringe of the drawn capacitor come from extraction, as the plan requires for
-  eq. 2.
-* The coupling is not reciprocal in BSIM4. From the gate into the source and
-  drain it is 4 to 5% larger than in the other direction at the same bias.
-  We use the direction in which each capacitor couples (S/D into the gate for
-  CB1, gate into S/D for CB2).
+* The figures are for the schematic device and the junction model only.
+  Wiring and the fringe of the drawn capacitor come from extraction, as the
+  plan requires for eq. 2. The sidewall of the island does not, as described
+  under N-well junction.
+* Against the figures made at commit 9903434, the nfet figures moved by up to
+  0.01 fF/um2 (0.02 fF/um2 for one small-signal channel-to-body value) when
+  the pfet devices were added to the same deck, with no change to the nfet
+  circuit. We take this as the numerical floor of the operating points at
+  ss, -40 C.
+* The coupling of the nfet is not reciprocal in BSIM4. From the gate into the
+  source and drain it is 4 to 5% larger than in the other direction at the
+  same bias. We use the direction in which each capacitor couples.
 * Schematic decks that leave the S/D area of an n-channel device on VBN at
-  zero see the BSIM4 1e-14 A junction described above, about 2 nA per device at
-  ss, -40 C when VBN is 0.3 V below ground.
+  zero see the BSIM4 1e-14 A junction described above, about 2 nA per device
+  at ss, -40 C when VBN is 0.3 V below ground.
