@@ -413,8 +413,9 @@ figures above.
 
 The well costs CB1 much of its coupling. Each um of island length adds at most
 0.85 x 1.99 = 1.69 fF of CB1 and 2 x 0.553 + 1.21 x 0.073 = 1.19 fF of
-junction on VBP, so eta of CB1 is at most 1.69/(1.69 + 1.19) = 0.59 at
-ss, -40 C, 0.35 V, before any other Cp. That gives s = 0.13 from
+junction on VBP, taking the worst coupling and the worst junction, both at
+ss, -40 C. eta of CB1 is then at most 1.69/(1.69 + 1.19) = 0.59 before any
+other Cp, which gives s = 0.13 from
 s = (2 eta - 1)/(2 - eta). For eta of 0.75 from the well alone, the island
 would have to be about 2.3 um tall. The junction of the CB2 island sits on
 VA, which is driven, and does not enter eta.
