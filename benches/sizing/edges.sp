@@ -34,8 +34,8 @@ let input_slew = a_slew_end - a_slew_start
 * G TEN CELL DELAYS AFTER EACH EDGE
 let probe_low = a_rise + 10 * delay_mean
 let probe_high = a_fall + 10 * delay_mean
-meas tran g_low find v(xdut.g) at=$&probe_low
-meas tran g_high find v(xdut.g) at=$&probe_high
+meas tran g_low find v(xdut.g) at=$$&probe_low
+meas tran g_high find v(xdut.g) at=$$&probe_high
 meas tran g_min min v(xdut.g) from=$t_rise to=$t_fall
 meas tran g_max max v(xdut.g) from=$t_fall to=$stop
 print delay_rise delay_fall input_slew probe_low probe_high

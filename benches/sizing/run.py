@@ -45,6 +45,8 @@ def render(template, values):
         return string.Template(text).substitute(values)
     except KeyError as missing:
         raise BenchError(f"{template}: no value for ${missing.args[0]}") from None
+    except ValueError as error:
+        raise BenchError(f"{template}: {error}") from None
 
 
 def parse(stdout, names):
@@ -135,6 +137,12 @@ def joined_node(cap_runs, side):
     return cp
 
 
+def largest_cp(sides):
+    if not sides:
+        raise BenchError("no joined-node capacitance to compare")
+    return max(sides.values(), key=lambda side: side["cp"])["cp"]
+
+
 def boost(cb, cp):
     eta = cb / (cb + cp)
     return eta, (2 * eta - 1) / (2 - eta)
@@ -207,7 +215,7 @@ def main():
             eta, s = boost(cb, sum(cp.values()))
             eta_report[side] = dict(parts=cp, cp=sum(cp.values()), eta=eta, s=s)
         vdd = CONDITIONS[WORST]["vdd"]
-        cp_worst = max(eta_report["high"]["cp"], eta_report["low"]["cp"])
+        cp_worst = largest_cp({side: eta_report[side] for side in levels})
         eta, s = boost(cb, cp_worst)
         ideal = simulate(*ideal_job(vdd, cb, cp_worst))
         expected_high, expected_low = steady_levels(cb, cb, cp_worst, 0, 0, vdd)
