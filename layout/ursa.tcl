@@ -422,7 +422,7 @@ proc ursa::tap_column {type ctype x ylo yhi} {
     set half [expr {$contact / 2.0}]
     set wide [expr {$half + 0.005}]
     ursa::rect $type [expr {$x - $wide}] $ylo [expr {$x + $wide}] $yhi
-    set cy [expr {($ylo + $yhi) / 2.0}]
+    set cy [ursa::ongrid [expr {($ylo + $yhi) / 2.0}]]
     ursa::rect $ctype [expr {$x - $half}] [expr {$cy - $half}] [expr {$x + $half}] [expr {$cy + $half}]
     return $cy
 }

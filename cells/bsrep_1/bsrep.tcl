@@ -136,7 +136,7 @@ proc bsrep::strip {type x0 y0 w l m even odd gate gate_track} {
 proc bsrep::island_tap {x y0 y1 net track} {
     set half [expr {$::ursa::contact / 2.0}]
     set tap_x [expr {$x + $half + 0.005}]
-    set cy [expr {($y0 + $y1) / 2.0}]
+    set cy [ursa::ongrid [expr {($y0 + $y1) / 2.0}]]
     ursa::tap_column nsd nsc $tap_x [expr {$cy - $half - $::ursa::tap_contact_end}] [expr {$cy + $half + $::ursa::tap_contact_end}]
     set track_y [ursa::track $track]
     ursa::rect li [expr {$tap_x - $half}] [expr {min($cy - $half - $::ursa::li_end, $track_y - $half)}] \
@@ -145,43 +145,54 @@ proc bsrep::island_tap {x y0 y1 net track} {
     return [list $x [expr {$tap_x + $half + 0.005}]]
 }
 
-proc bsrep::island {x0 spec gate_net gate_track plate_net plate_track group} {
+proc bsrep::island {x0 caps plate_net plate_track group} {
     set b [bsrep::bands]
-    lassign $spec w l m
     set half [expr {$::ursa::contact / 2.0}]
     set ptop [dict get $b island_ptop]
-    set y0 [expr {$ptop - $w}]
-    if {$y0 < [dict get $b island_pbottom] - 1e-6} {
-        error "bsrep: capacitor width $w does not fit the island band"
-    }
+    set pbottom [dict get $b island_pbottom]
     set row_y [dict get $b gate_row]
     set space [ursa::get kit.diff_space]
     set taps {}
     set x [expr {$x0 + [ursa::get kit.nwell_enclose_pdiff]}]
-    set left $m
-    while {$left > 0} {
-        set tap [bsrep::island_tap $x $y0 $ptop $plate_net $plate_track]
-        lappend taps $tap
-        set count [expr {min($left, $group)}]
-        set row [ursa::fingers pfetlvt [expr {[lindex $tap 1] + $space}] $y0 $w $l $count]
-        for {set index 0} {$index < $count} {incr index} {
-            set g [bsrep::gate_up $row $index $row_y]
-            set ty [ursa::track $gate_track]
-            ursa::rect li [expr {$g - $half}] [expr {$ty - $half}] [expr {$g + $half}] $row_y
-            ursa::connect $gate_net $gate_track $g
+    set tap [bsrep::island_tap $x $pbottom $ptop $plate_net $plate_track]
+    lappend taps $tap
+    set x [expr {[lindex $tap 1] + $space}]
+    foreach cap $caps {
+        lassign $cap spec gate_net gate_track
+        lassign $spec w l m
+        set y0 [expr {$ptop - $w}]
+        if {$y0 < $pbottom - 1e-6} {
+            error "bsrep: capacitor width $w does not fit the island band"
         }
-        foreach sd [dict get $row sd] {
-            ursa::connect $plate_net $plate_track $sd
+        set left $m
+        while {$left > 0} {
+            set count [expr {min($left, $group)}]
+            set row [ursa::fingers pfetlvt $x $y0 $w $l $count]
+            for {set index 0} {$index < $count} {incr index} {
+                set g [bsrep::gate_up $row $index $row_y]
+                set ty [ursa::track $gate_track]
+                ursa::rect li [expr {$g - $half}] [expr {$ty - $half}] [expr {$g + $half}] $row_y
+                ursa::connect $gate_net $gate_track $g
+            }
+            foreach sd [dict get $row sd] {
+                ursa::connect $plate_net $plate_track $sd
+            }
+            set x [expr {[dict get $row x1] + $space}]
+            incr left -$count
+            if {$left > 0} {
+                set tap [bsrep::island_tap $x $pbottom $ptop $plate_net $plate_track]
+                lappend taps $tap
+                set x [expr {[lindex $tap 1] + $space}]
+            }
         }
-        set x [expr {[dict get $row x1] + $space}]
-        incr left -$count
     }
-    return [dict create x0 $x0 next $x y0 $y0 taps $taps]
+    return [dict create x0 $x0 next $x taps $taps]
 }
 
 # Closes an island with a last well tap at x and returns its right edge
 proc bsrep::island_end {island x plate_net plate_track} {
-    set tap [bsrep::island_tap $x [dict get $island y0] [dict get [bsrep::bands] island_ptop] $plate_net $plate_track]
+    set b [bsrep::bands]
+    set tap [bsrep::island_tap $x [dict get $b island_pbottom] [dict get $b island_ptop] $plate_net $plate_track]
     dict lappend island taps $tap
     dict set island x1 [expr {[lindex $tap 1] + [ursa::get kit.nwell_enclose_pdiff]}]
     return $island
@@ -217,14 +228,15 @@ proc bsrep::draw {name sizes} {
     set a_pin_x [dict get $input pc]
     ursa::connect A 4 $a_pin_x
 
-    # VA island with CB2
+    # VA island: CB2 in inversion (gate VBN), CB1 in accumulation (gate VBP)
     set x [expr {max([dict get $input x1] + $to_well, [dict get $input p_x1] + $enclose + $nwell_space)}]
-    set va [bsrep::island $x [dict get $sizes CB2] VBN 0 VA 1 $group]
+    set caps [list [list [dict get $sizes CB2] VBN 0] [list [dict get $sizes CB1] VBP 2]]
+    set va [bsrep::island $x $caps VA 1 $group]
     set va [bsrep::island_end $va [dict get $va next] VA 1]
 
-    # VBP island: CB1, then MPC (VPWR | VBP) and MPD (G | VBP)
+    # VBP island: MPC (VPWR | VBP) and MPD (G | VBP)
     set x [expr {[dict get $va x1] + $nwell_space}]
-    set vbp [bsrep::island $x [dict get $sizes CB1] VA 1 VBP 2 $group]
+    set vbp [bsrep::island $x {} VBP 2 $group]
     lassign [dict get $sizes MPC] wpc lpc mpc_count
     lassign [dict get $sizes MPD] wpd lpd mpd_count
     set ptop [dict get $b island_ptop]
