@@ -16,13 +16,13 @@ XMPO 0 node_mpo vpwr vpwr sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 m=1
 Vmno node_mno node 0
 XMNO 0 node_mno 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.3 L=0.35 m=3
 Vmpc node_mpc node 0
-XMPC $mpc_d node_mpc vpwr $mpc_b sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=2
+XMPC $mpc_d node_mpc vpwr $mpc_b sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5 m=2
 Vmnc node_mnc node 0
-XMNC $mnc_d node_mnc 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.3 L=0.35 m=1
+XMNC $mnc_d node_mnc 0 0 sky130_fd_pr__nfet_01v8_lvt W=1.3 L=0.5 m=1
 Vmpd node_mpd node 0
-XMPD node_mpd a $mpd_s $mpd_s sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=3
+XMPD node_mpd a $mpd_s $mpd_s sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5 m=3
 Vmnd node_mnd node 0
-XMND node_mnd a $mnd_s 0 sky130_fd_pr__nfet_01v8_lvt W=1.3 L=0.35 m=12
+XMND node_mnd a $mnd_s 0 sky130_fd_pr__nfet_01v8_lvt W=1.3 L=0.5 m=12
 
 .control
 set num_threads=1

@@ -23,10 +23,16 @@ CONDITIONS = {
 HOLD_TIME = {"tt": 20e-3, "ss": 2.0}
 WORST = "ss_n40C_0v35"
 
-CB_DENSITY = 2.1e-15     # F/um2, pfet capacitor plate to plate, ss -40 C 0.35 V
-ISLAND_DENSITY = 0.1e-15  # F/um2 of n-well island, on VBP
-CB_AREA = 0.85 * 2 * 14
-ISLAND_AREA = CB_AREA + 0.5 * 0.35 * 5 + 6.0
+CB1_DENSITY = 2.4e-15   # F/um2, accumulation pfet, sizing figure of the capacitor study
+CB2_DENSITY = 1.99e-15  # F/um2, inversion pfet, worst case of the capacitor study
+CB1_AREA = 0.64 * 2 * 18
+CB2_AREA = 0.64 * 2 * 18
+
+# The VBP island holds MPC and MPD only. Its junction is taken per um of island length
+# plus a fixed part per island end, large-signal over the VBP swing.
+ISLAND_LENGTH = 6.0
+ISLAND_PER_UM = 1.0e-15
+ISLAND_PER_END = 0.67e-15
 WIRING = 1e-15
 BOOST_GUESS = 0.4
 MAX_PARALLEL = 3
@@ -132,7 +138,7 @@ def joined_node(cap_runs, side):
     devices = {name: sum(abs(run[name]) for run in cap_runs) / len(cap_runs) for name in CAP_NAMES}
     cp = dict(devices)
     if side == "high":
-        cp["island"] = ISLAND_DENSITY * ISLAND_AREA
+        cp["island"] = ISLAND_PER_UM * ISLAND_LENGTH + 2 * ISLAND_PER_END
     cp["wiring"] = WIRING
     return cp
 
@@ -160,8 +166,8 @@ def steady_levels(cb1, cb2, c_g, c_bp, c_bn, vdd):
     return (b1 * a22 - a12 * b2) / det, (a11 * b2 - a21 * b1) / det
 
 
-def ideal_job(vdd, cb, cp):
-    values = dict(vdd=vdd, vth=vdd / 2, cb1=cb, cb2=cb, c_g=cp, c_bp=0, c_bn=0)
+def ideal_job(vdd, cb1, cb2, cp):
+    values = dict(vdd=vdd, vth=vdd / 2, cb1=cb1, cb2=cb2, c_g=cp, c_bp=0, c_bn=0)
     return "ideal", render("ideal.sp", values), ["g_high", "g_low"]
 
 
@@ -208,21 +214,18 @@ def main():
         levels = {"high": [1.0, 1.0 + BOOST_GUESS], "low": [0.0, -BOOST_GUESS]}
         jobs = [node_cap_job(WORST, side, level) for side in levels for level in levels[side]]
         runs = run_all(jobs)
-        cb = CB_DENSITY * CB_AREA
-        eta_report = {"cb": cb}
+        cb = {"high": CB1_DENSITY * CB1_AREA, "low": CB2_DENSITY * CB2_AREA}
+        eta_report = {"cb1": cb["high"], "cb2": cb["low"]}
         for index, side in enumerate(levels):
             cp = joined_node(runs[2 * index:2 * index + 2], side)
-            eta, s = boost(cb, sum(cp.values()))
+            eta, s = boost(cb[side], sum(cp.values()))
             eta_report[side] = dict(parts=cp, cp=sum(cp.values()), eta=eta, s=s)
         vdd = CONDITIONS[WORST]["vdd"]
         cp_worst = largest_cp({side: eta_report[side] for side in levels})
-        eta, s = boost(cb, cp_worst)
-        ideal = simulate(*ideal_job(vdd, cb, cp_worst))
-        expected_high, expected_low = steady_levels(cb, cb, cp_worst, 0, 0, vdd)
-        eta_report["ideal"] = dict(cp=cp_worst, eta=eta, s=s, vdd=vdd,
-                                   expected_high=(1 + s) * vdd, expected_low=-s * vdd,
-                                   solved_high=expected_high, solved_low=expected_low,
-                                   **ideal)
+        ideal = simulate(*ideal_job(vdd, cb["high"], cb["low"], cp_worst))
+        solved_high, solved_low = steady_levels(cb["high"], cb["low"], cp_worst, 0, 0, vdd)
+        eta_report["ideal"] = dict(cp=cp_worst, vdd=vdd, solved_high=solved_high,
+                                   solved_low=solved_low, **ideal)
         report["eta"] = eta_report
 
     if "edges" in args.parts:
