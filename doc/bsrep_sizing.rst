@@ -51,8 +51,8 @@ We size at the worst case, ss, -40 C, 0.35 V. Each capacitor is 23.0 um2. CB1 is
 2.4 fF/um2 (55.3 fF) and CB2 at 1.99 fF/um2 (45.8 fF), the sizing figures of the capacitor study.
 Cp is the rest of the joined node. Device parts are small-signal capacitances from
 ``node_cap.sp``, each device biased as in the cell and averaged over the precharged and the
-boosted state (s taken as 0.4). The VBP island is allowed 1.0 fF per um over 6 um plus 0.67 fF
-per end, and wiring 1 fF.
+boosted state (s taken as 0.4). The VBP island is allowed 1.0 fF per um over an estimated 6 um
+plus 0.67 fF per end, and wiring 1 fF.
 
 ================= ========================= =========================
 part (fF)         VBP with G (A low)        VBN with G (A high)
@@ -82,7 +82,8 @@ the run settles at G = 0.38269 V and 0.03269 V, and the charge balance solved fo
 capacitors gives the same values to within 0.001%.
 
 The schematic boosts much further than this sum predicts. G reaches 1.45 to 1.57 VDD and -0.19 to
--0.28 VDD (next table), where the sum predicts 1.28 VDD and +0.03 VDD. The small-signal channel
+-0.28 VDD (next table). The sum predicts at most 1.28 VDD from the upper side alone (s = 0.28),
+and with the larger Cp on G it gives 1.09 VDD and +0.09 VDD, no negative boost at all. The small-signal channel
 capacitance of MND at one bias overstates its large-signal charge, so the sum is a bound, to be
 replaced by large-signal figures from the extracted netlist.
 
