@@ -151,6 +151,9 @@ proc ursa::tracks {} {
 
 proc ursa::track {index} {
     set all [ursa::tracks]
+    if {$index eq "end"} {
+        set index [expr {[llength $all] - 1}]
+    }
     if {$index < 0 || $index >= [llength $all]} {
         error "ursa: no met1 signal track $index in [ursa::cellname]"
     }

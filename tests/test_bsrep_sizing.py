@@ -56,14 +56,29 @@ def test_skew_sign_follows_the_slower_edge():
 
 
 # CHARGE BALANCE
-def test_largest_cp_in_both_orders():
-    assert run.largest_cp({"high": {"cp": 2e-14}, "low": {"cp": 4e-14}}) == 4e-14
-    assert run.largest_cp({"high": {"cp": 4e-14}, "low": {"cp": 2e-14}}) == 4e-14
+def test_eta_inverts_the_boost():
+    assert run.eta_of_boost(0.4) == pytest.approx(0.75)
+    eta, s = run.boost(3e-15, 1e-15)
+    assert run.eta_of_boost(s) == pytest.approx(eta)
 
 
-def test_largest_cp_of_nothing_fails():
+def test_boosts_read_both_sides_of_g():
+    sides = run.boosts("tt_025C_0v50", dict(g_high=0.7, g_low=-0.2))
+    assert sides["high"]["s"] == pytest.approx(0.4)
+    assert sides["low"]["s"] == pytest.approx(0.4)
+    assert sides["low"]["eta"] == pytest.approx(0.75)
+
+
+def test_worst_boost_in_both_orders():
+    weak = {"high": dict(s=0.5, eta=0.8), "low": dict(s=0.3, eta=0.7)}
+    strong = {"high": dict(s=0.6, eta=0.85), "low": dict(s=0.45, eta=0.77)}
+    assert run.worst_boost({"a": weak, "b": strong})[:2] == ("a", "low")
+    assert run.worst_boost({"b": strong, "a": weak})[:2] == ("a", "low")
+
+
+def test_worst_boost_of_nothing_fails():
     with pytest.raises(run.BenchError):
-        run.largest_cp({})
+        run.worst_boost({})
 
 
 def test_boost_at_eta_three_quarters():

@@ -9,9 +9,9 @@ Vpwr vpwr 0 $vdd
 Vin a0 0 pulse(0 $vdd $tbit $ramp $ramp $width $period)
 
 * CHAIN
-Xdrive a0 0 0 vpwr vpwr a bsrep_1
+Xdrive a0 0 vpwr a bsrep_1
 Cdrive a 0 30f
-Xdut a 0 0 vpwr vpwr x bsrep_1
+Xdut a 0 vpwr x bsrep_1
 Cload x 0 30f
 
 .control

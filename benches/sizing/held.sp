@@ -9,11 +9,11 @@ Vpwr vpwr 0 $vdd
 Vin a 0 $source
 
 * CHAIN
-X1 a 0 0 vpwr vpwr x1 bsrep_1
+X1 a 0 vpwr x1 bsrep_1
 C1 x1 0 30f
-X2 x1 0 0 vpwr vpwr x2 bsrep_1
+X2 x1 0 vpwr x2 bsrep_1
 C2 x2 0 30f
-X3 x2 0 0 vpwr vpwr x3 bsrep_1
+X3 x2 0 vpwr x3 bsrep_1
 C3 x3 0 30f
 
 .control

@@ -23,18 +23,6 @@ CONDITIONS = {
 HOLD_TIME = {"tt": 20e-3, "ss": 2.0}
 WORST = "ss_n40C_0v35"
 
-CB1_DENSITY = 2.4e-15   # F/um2, accumulation pfet, sizing figure of the capacitor study
-CB2_DENSITY = 1.99e-15  # F/um2, inversion pfet, worst case of the capacitor study
-CB1_AREA = 0.64 * 2 * 18
-CB2_AREA = 0.64 * 2 * 18
-
-# The VBP island holds MPC and MPD only. Its junction is taken per um of island length
-# plus a fixed part per island end, large-signal over the VBP swing.
-ISLAND_LENGTH = 6.0
-ISLAND_PER_UM = 1.0e-15
-ISLAND_PER_END = 0.67e-15
-WIRING = 1e-15
-BOOST_GUESS = 0.4
 MAX_PARALLEL = 3
 
 NUMBER = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
@@ -117,36 +105,25 @@ def check_edges(condition, figures):
     return figures
 
 
-# NODE CAPACITANCE
-CAP_NAMES = ["c_mpo", "c_mno", "c_mpc", "c_mnc", "c_mpd", "c_mnd"]
+# BOOST
+# The steady-state boost s of each side, read from the simulated levels of G, gives eta by
+# inverting s = (2 eta - 1)/(2 - eta).
+def eta_of_boost(s):
+    return (2 * s + 1) / (s + 2)
 
 
-def node_cap_job(condition, side, level):
-    values = common(condition)
-    vdd = values["vdd"]
-    if side == "high":
-        values.update(v_node=level * vdd, v_a=0, v_vbp=vdd, v_vbn=0, mpc_d="node_mpc",
-                      mpc_b="node_mpc", mnc_d="0", mpd_s="node_mpd", mnd_s="vbn")
-    else:
-        values.update(v_node=level * vdd, v_a=vdd, v_vbp=vdd, v_vbn=0, mpc_d="vbp",
-                      mpc_b="vbp", mnc_d="node_mnc", mpd_s="vbp", mnd_s="node_mnd")
-    name = f"node_cap_{condition}_{side}_{level:+.1f}"
-    return name, render("node_cap.sp", values), CAP_NAMES
+def boosts(condition, figures):
+    vdd = CONDITIONS[condition]["vdd"]
+    high = figures["g_high"] / vdd - 1
+    low = -figures["g_low"] / vdd
+    return {"high": dict(s=high, eta=eta_of_boost(high)), "low": dict(s=low, eta=eta_of_boost(low))}
 
 
-def joined_node(cap_runs, side):
-    devices = {name: sum(abs(run[name]) for run in cap_runs) / len(cap_runs) for name in CAP_NAMES}
-    cp = dict(devices)
-    if side == "high":
-        cp["island"] = ISLAND_PER_UM * ISLAND_LENGTH + 2 * ISLAND_PER_END
-    cp["wiring"] = WIRING
-    return cp
-
-
-def largest_cp(sides):
-    if not sides:
-        raise BenchError("no joined-node capacitance to compare")
-    return max(sides.values(), key=lambda side: side["cp"])["cp"]
+def worst_boost(per_condition):
+    if not per_condition:
+        raise BenchError("no boost levels to compare")
+    return min(((condition, side, figures) for condition, sides in per_condition.items()
+                for side, figures in sides.items()), key=lambda item: item[2]["eta"])
 
 
 def boost(cb, cp):
@@ -205,33 +182,28 @@ def run_all(jobs):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("parts", nargs="*", default=["edges", "eta", "held"])
+    parser.add_argument("parts", nargs="*", default=["edges", "held"])
     args = parser.parse_args()
     BUILD.mkdir(parents=True, exist_ok=True)
     report = {}
-
-    if "eta" in args.parts:
-        levels = {"high": [1.0, 1.0 + BOOST_GUESS], "low": [0.0, -BOOST_GUESS]}
-        jobs = [node_cap_job(WORST, side, level) for side in levels for level in levels[side]]
-        runs = run_all(jobs)
-        cb = {"high": CB1_DENSITY * CB1_AREA, "low": CB2_DENSITY * CB2_AREA}
-        eta_report = {"cb1": cb["high"], "cb2": cb["low"]}
-        for index, side in enumerate(levels):
-            cp = joined_node(runs[2 * index:2 * index + 2], side)
-            eta, s = boost(cb[side], sum(cp.values()))
-            eta_report[side] = dict(parts=cp, cp=sum(cp.values()), eta=eta, s=s)
-        vdd = CONDITIONS[WORST]["vdd"]
-        cp_worst = largest_cp({side: eta_report[side] for side in levels})
-        ideal = simulate(*ideal_job(vdd, cb["high"], cb["low"], cp_worst))
-        solved_high, solved_low = steady_levels(cb["high"], cb["low"], cp_worst, 0, 0, vdd)
-        eta_report["ideal"] = dict(cp=cp_worst, vdd=vdd, solved_high=solved_high,
-                                   solved_low=solved_low, **ideal)
-        report["eta"] = eta_report
 
     if "edges" in args.parts:
         runs = run_all([edges_job(condition) for condition in CONDITIONS])
         report["edges"] = {condition: check_edges(condition, figures)
                            for condition, figures in zip(CONDITIONS, runs)}
+        per_condition = {condition: boosts(condition, figures)
+                         for condition, figures in report["edges"].items()}
+        condition, side, worst = worst_boost(per_condition)
+        report["boost"] = dict(per_condition, worst=dict(condition=condition, side=side, **worst))
+
+        # cross-check of the charge-balance solution with ideal capacitors at the worst eta
+        vdd = CONDITIONS[condition]["vdd"]
+        cb = 1e-13
+        cp = cb * (1 - worst["eta"]) / worst["eta"]
+        ideal = simulate(*ideal_job(vdd, cb, cb, cp))
+        solved_high, solved_low = steady_levels(cb, cb, cp, 0, 0, vdd)
+        report["ideal"] = dict(cb=cb, cp=cp, vdd=vdd, solved_high=solved_high,
+                               solved_low=solved_low, **ideal)
 
     if "held" in args.parts:
         keys = [(condition, level, analysis) for condition in CONDITIONS

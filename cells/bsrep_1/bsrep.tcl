@@ -43,7 +43,9 @@ proc bsrep::gate_up {row index y {connect {}}} {
     set g [lindex [dict get $row gate] $index]
     set l [dict get $row l]
     ursa::rect poly [expr {$g - $l / 2.0}] [expr {[dict get $row y0] - $::ursa::poly_endcap}] [expr {$g + $l / 2.0}] $y
-    ursa::poly_contact $g $y y
+    # on the top track the li pad takes its long enclosure along x, to stay clear of the rail
+    set along [expr {abs($y - [ursa::track end]) < 1e-6 ? "x" : "y"}]
+    ursa::poly_contact $g $y $along
     if {$connect ne ""} {
         lassign $connect net track
         ursa::connect $net $track $g
@@ -53,23 +55,34 @@ proc bsrep::gate_up {row index y {connect {}}} {
 
 # INVERTER
 # n fingers under p fingers, with one poly bar joining every gate at the gate row and a
-# contact on the bar past the last stripe. The S/D stripes alternate rail and output.
+# contact on the bar past the last stripe. The S/D stripes alternate rail and output, and the
+# p output stripes line up over the n ones: a single p finger is shifted to match when the
+# lengths differ, and several p fingers need the n length.
 proc bsrep::inverter {x0 spec out out_track} {
     set b [bsrep::bands]
     lassign [dict get $spec n] wn ln mn
     lassign [dict get $spec p] wp lp mp
+    if {$mp > 1 && abs($ln - $lp) > 1e-6} {
+        error "bsrep: an inverter with several p fingers needs one gate length"
+    }
     set ny0 [expr {[dict get $b ntop] - $wn}]
     set py0 [dict get $b pbottom]
+    set px0 [expr {$x0 + $ln - $lp}]
+    if {$px0 < $x0} {
+        set shift [expr {$x0 - $px0}]
+        set x0 [expr {$x0 + $shift}]
+        set px0 [expr {$px0 + $shift}]
+    }
     set nrow [ursa::fingers nfetlvt $x0 $ny0 $wn $ln $mn]
-    set prow [ursa::fingers pfetlvt $x0 $py0 $wp $lp $mp]
+    set prow [ursa::fingers pfetlvt $px0 $py0 $wp $lp $mp]
     set row_y [dict get $b gate_row]
     set bar_lo [expr {$row_y - $::ursa::contact / 2.0 - $::ursa::poly_contact}]
     set bar_hi [expr {$row_y + $::ursa::contact / 2.0 + $::ursa::poly_contact}]
     set half [expr {$::ursa::contact / 2.0}]
 
-    set last [lindex [dict get $nrow sd] end]
+    set last [expr {max([lindex [dict get $nrow sd] end], [lindex [dict get $prow sd] end])}]
     set pcx [expr {$last + $half + [ursa::get kit.li1_space] + $half + $::ursa::li_end}]
-    set first [expr {[lindex [dict get $nrow gate] 0] - $ln / 2.0}]
+    set first [expr {min([lindex [dict get $nrow gate] 0] - $ln / 2.0, [lindex [dict get $prow gate] 0] - $lp / 2.0)}]
     ursa::rect poly $first $bar_lo [expr {$pcx + $half + $::ursa::poly_contact_end}] $bar_hi
     foreach g [dict get $nrow gate] {
         ursa::rect poly [expr {$g - $ln / 2.0}] [expr {$ny0 - $::ursa::poly_endcap}] [expr {$g + $ln / 2.0}] $bar_lo
@@ -93,12 +106,16 @@ proc bsrep::inverter {x0 spec out out_track} {
         if {$index % 2 == 0} {
             bsrep::stretch $prow $index [ursa::height]
         } else {
+            if {abs($x - [lindex [dict get $nrow sd] $index]) > 1e-6} {
+                error "bsrep: p output stripe $index does not line up with the n one"
+            }
             ursa::rect li [expr {$x - $half}] [lindex [dict get $nrow li] 0] [expr {$x + $half}] [lindex [dict get $prow li] 1]
         }
         incr index
     }
-    set right [expr {max([dict get $nrow x1], $pcx + $half + $::ursa::li_end)}]
-    return [dict create x1 $right pc $pcx nrow $nrow prow $prow p_x1 [dict get $prow x1]]
+    set right [expr {max([dict get $nrow x1], [dict get $prow x1], $pcx + $half + $::ursa::li_end)}]
+    return [dict create x1 $right pc $pcx nrow $nrow prow $prow p_x1 [dict get $prow x1] \
+        p_x0 [expr {min($x0, $px0)}]]
 }
 
 # FINGER STRIP
@@ -198,98 +215,107 @@ proc bsrep::island_end {island x plate_net plate_track} {
     return $island
 }
 
+# Vertical met1 step joining two tracks of one net at x
+proc bsrep::step {net from to x} {
+    set wire [expr {[ursa::get met1.wire_width] / 2.0}]
+    ursa::touch $net $from $x
+    ursa::touch $net $to $x
+    set y0 [ursa::track [expr {min($from, $to)}]]
+    set y1 [ursa::track [expr {max($from, $to)}]]
+    ursa::rect metal1 [expr {$x - $wire}] $y0 [expr {$x + $wire}] $y1
+}
+
 # DRAWING
+# From left to right: input inverter, the VA island with CB2, MND and MNC, the output
+# inverter, the VBP island with MPC and MPD, and a second VA island with CB1. This keeps VBN,
+# G and VBP, the nodes that carry the boost, short. Well taps stand at the left end, after
+# the input inverter and before the output inverter.
+# met1 tracks: 0 VBN, 1 VA, 2 VBP, 3 X, 4 gate contacts, 5 G, 6 A.
 proc bsrep::draw {name sizes} {
     ursa::begin $name
-    set own_taps [dict get $sizes taps]
-    # A cell with its own taps ties its wells to the rails, so it has no well ports.
-    if {$own_taps} {
-        ursa::ports {{A signal input} {VGND ground bidirectional} {VPWR power bidirectional} {X signal output}}
-    } else {
-        ursa::ports {{A signal input} {VGND ground bidirectional} {VNB ground bidirectional} {VPB power bidirectional} {VPWR power bidirectional} {X signal output}}
-    }
+    # The cell's own taps tie its wells to the rails, so it has no well ports.
+    ursa::ports {{A signal input} {VGND ground bidirectional} {VPWR power bidirectional} {X signal output}}
     set b [bsrep::bands]
     set diff_space [ursa::get kit.diff_space]
     set to_well [ursa::get kit.ndiff_to_nwell]
     set enclose [ursa::get kit.nwell_enclose_pdiff]
     set nwell_space [ursa::get kit.nwell_space]
+    set keepout [ursa::get keepout.diff_side]
     set tap_width [expr {[ursa::get tap.sites] * [ursa::get site.width]}]
     set group [dict get $sizes group]
     set holes {}
 
-    set x [ursa::get keepout.diff_side]
-    if {$own_taps} {
-        set holes [concat $holes [ursa::well_taps [expr {$tap_width / 2.0}]]]
-        set x [expr {$tap_width + [ursa::get keepout.diff_side]}]
-    }
-
-    # input inverter
+    # left tap and input inverter
+    set holes [concat $holes [ursa::well_taps [expr {$tap_width / 2.0}]]]
+    set x [expr {$tap_width + $keepout}]
     set input [bsrep::inverter $x [dict create n [dict get $sizes MNI] p [dict get $sizes MPI]] VA 1]
     set a_pin_x [dict get $input pc]
     ursa::connect A 4 $a_pin_x
+    bsrep::step A 4 6 $a_pin_x
+    set x [expr {[dict get $input x1] + $keepout}]
+    set tap_x [expr {$x + $tap_width / 2.0}]
+    set holes [concat $holes [ursa::well_taps $tap_x]]
+    set x [expr {$x + $tap_width}]
 
-    # VA island: CB2 in inversion (gate VBN), CB1 in accumulation (gate VBP)
-    set x [expr {max([dict get $input x1] + $to_well, [dict get $input p_x1] + $enclose + $nwell_space)}]
-    set caps [list [list [dict get $sizes CB2] VBN 0] [list [dict get $sizes CB1] VBP 2]]
-    set va [bsrep::island $x $caps VA 1 $group]
-    set va [bsrep::island_end $va [dict get $va next] VA 1]
-
-    # VBP island: MPC (VPWR | VBP) and MPD (G | VBP)
-    set x [expr {[dict get $va x1] + $nwell_space}]
-    set vbp [bsrep::island $x {} VBP 2 $group]
-    lassign [dict get $sizes MPC] wpc lpc mpc_count
-    lassign [dict get $sizes MPD] wpd lpd mpd_count
-    set ptop [dict get $b island_ptop]
-    set x [dict get $vbp next]
-    set mpc [bsrep::strip pfetlvt $x [expr {$ptop - $wpc}] $wpc $lpc $mpc_count {VPWR rail} {VBP 2} G 5]
-    set x [expr {[dict get $mpc x1] + $diff_space}]
-    set mpd [bsrep::strip pfetlvt $x [expr {$ptop - $wpd}] $wpd $lpd $mpd_count {G 5} {VBP 2} A 4]
-    set vbp [bsrep::island_end $vbp [expr {[dict get $mpd x1] + $diff_space}] VBP 2]
+    # VA island with CB2, clear of the tap's n-well
+    set tap_well [expr {$tap_x + $::ursa::contact / 2.0 + 0.005 + [ursa::get kit.nwell_enclose_pdiff]}]
+    set x [expr {max($x + $to_well, $tap_well + $nwell_space)}]
+    set first [bsrep::island $x [list [list [dict get $sizes CB2] VBN 0]] VA 1 $group]
+    set first [bsrep::island_end $first [dict get $first next] VA 1]
 
     # MND (G | VBN) and MNC (VBN | VGND)
     lassign [dict get $sizes MND] wnd lnd mnd_count
     lassign [dict get $sizes MNC] wnc lnc mnc_count
-    set x [expr {[dict get $vbp x1] + $to_well}]
-    set mnd [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnd}] $wnd $lnd $mnd_count {G 5} {VBN 0} A 4]
+    set x [expr {[dict get $first x1] + $to_well}]
+    set mnd [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnd}] $wnd $lnd $mnd_count {G 5} {VBN 0} A 6]
     set x [expr {[dict get $mnd x1] + $diff_space}]
     set mnc [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnc}] $wnc $lnc $mnc_count {VBN 0} {VGND rail} G 5]
 
-    # output inverter, clear of the islands' wells; G steps down to the gate row before it
-    set cut [list [expr {[dict get $va x0] - $nwell_space}] [expr {[dict get $vbp x1] + $nwell_space}]]
-    set x [expr {max([dict get $mnc x1] + $diff_space, [lindex $cut 1] + $enclose)}]
+    # middle tap and output inverter, in the VPWR well between the islands
+    set cut_left [expr {[dict get $first x1] + $nwell_space}]
+    set x [expr {max([dict get $mnc x1] + $keepout, $cut_left)}]
+    set holes [concat $holes [ursa::well_taps [expr {$x + $tap_width / 2.0}]]]
+    set x [expr {$x + $tap_width + $keepout}]
     set output [bsrep::inverter $x [dict create n [dict get $sizes MNO] p [dict get $sizes MPO]] X 3]
-    set step_x [expr {$x - 0.25}]
-    ursa::touch G 5 $step_x
-    set wire [expr {[ursa::get met1.wire_width] / 2.0}]
-    ursa::rect metal1 [expr {$step_x - $wire}] [ursa::track 4] [expr {$step_x + $wire}] [ursa::track 5]
-    ursa::touch G 4 $step_x
     ursa::connect G 4 [dict get $output pc]
+    bsrep::step G 4 5 [dict get $output pc]
+
+    # the X pin sits a column left of the output stripes, clear of the gate contact's pad
+    set x_pin [expr {[lindex [dict get [dict get $output nrow] sd] 0] - [ursa::get met2.pitch]}]
+    ursa::touch X 3 $x_pin
+
+    # VBP island: MPC (VPWR | VBP) and MPD (G | VBP)
+    set x [expr {max([dict get $output x1] + $to_well, [dict get $output p_x1] + $enclose + $nwell_space)}]
+    set second [bsrep::island $x {} VBP 2 $group]
+    lassign [dict get $sizes MPC] wpc lpc mpc_count
+    lassign [dict get $sizes MPD] wpd lpd mpd_count
+    set ptop [dict get $b island_ptop]
+    set x [dict get $second next]
+    set mpc [bsrep::strip pfetlvt $x [expr {$ptop - $wpc}] $wpc $lpc $mpc_count {VPWR rail} {VBP 2} G 5]
+    set x [expr {[dict get $mpc x1] + $diff_space}]
+    set mpd [bsrep::strip pfetlvt $x [expr {$ptop - $wpd}] $wpd $lpd $mpd_count {G 5} {VBP 2} A 6]
+    set second [bsrep::island_end $second [expr {[dict get $mpd x1] + $diff_space}] VBP 2]
+
+    # second VA island with CB1
+    set x [expr {[dict get $second x1] + $nwell_space}]
+    set third [bsrep::island $x [list [list [dict get $sizes CB1] VBP 2]] VA 1 $group]
+    set third [bsrep::island_end $third [dict get $third next] VA 1]
 
     # frame
-    set right [dict get $output x1]
-    if {$own_taps} {
-        set right [expr {$right + [ursa::get keepout.diff_side] + $tap_width}]
-        ursa::frame [expr {int(ceil($right / [ursa::get site.width] - 1e-9))}]
-        set holes [concat $holes [ursa::well_taps [expr {[ursa::width] - $tap_width / 2.0}]]]
-    } else {
-        ursa::frame [ursa::sites_for $right]
-    }
-    if {!$own_taps && [ursa::width] > [ursa::get derived.tapless_width_max]} {
-        error "bsrep: $name is [ursa::width] um wide, past the tap reach, and needs its own taps"
-    }
+    set islands [list $first $second $third]
+    ursa::frame [expr {int(ceil(([dict get $third x1] + $nwell_space) / [ursa::get site.width] - 1e-9))}]
+    set cuts [list [list [expr {[dict get $first x0] - $nwell_space}] $cut_left] \
+        [list [expr {[dict get $second x0] - $nwell_space}] [ursa::width]]]
     ursa::rails
-    ursa::nwell [list $cut]
-    foreach island [list $va $vbp] {
+    ursa::nwell $cuts
+    foreach island $islands {
         ursa::rect nwell [dict get $island x0] [dict get $b island_bottom] [dict get $island x1] [dict get $b island_top]
-    }
-    if {!$own_taps} {
-        ursa::well_labels [expr {[ursa::width] - 0.4}] [dict get $input pc]
     }
 
     # p implant over each island but its taps
     set y0 [dict get $b island_bottom]
     set y1 [ursa::get implant.boundary]
-    foreach island [list $va $vbp] {
+    foreach island $islands {
         set edges [list [dict get $island x0]]
         foreach tap [dict get $island taps] {
             lassign $tap tx0 tx1
@@ -305,17 +331,18 @@ proc bsrep::draw {name sizes} {
     ursa::marker
     ursa::route
     ursa::pin A 4 $a_pin_x input
-    ursa::pin X 3 [lindex [dict get [dict get $output nrow] sd] 1] output
+    ursa::pin X 3 $x_pin output
     ursa::finish build/gds build/lef
     return [ursa::width]
 }
 
 # SIZES
-# W, L and fingers of each device, as in the schematic
-set sizes [dict create taps 1 group 6 \
-    MNI {1.3 0.35 3} MPI {0.5 0.35 1} \
-    CB2 {0.64 2.0 8} CB1 {0.64 2.0 8} \
-    MPC {0.5 0.5 2} MPD {0.5 0.5 2} \
-    MND {1.3 0.5 2} MNC {1.3 0.5 1} \
-    MNO {1.3 0.35 4} MPO {0.5 0.35 1}]
+# W, L and fingers of each device, as in the schematic; group is the most capacitor fingers
+# between two island taps.
+set sizes [dict create group 10 \
+    MNI {1.3 0.35 30} MPI {0.42 0.35 1} \
+    CB2 {0.64 2.0 27} CB1 {0.64 2.0 27} \
+    MPC {0.5 0.5 2} MPD {0.5 0.5 1} \
+    MND {1.3 0.5 6} MNC {1.3 0.5 1} \
+    MNO {1.3 0.35 1} MPO {0.42 0.52 1}]
 puts "bsrep_1 width [bsrep::draw bsrep_1 $sizes]"

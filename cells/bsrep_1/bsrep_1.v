@@ -7,8 +7,6 @@ module bsrep_1 (
 `ifdef USE_POWER_PINS
     inout  wire VPWR,
     inout  wire VGND,
-    inout  wire VPB,
-    inout  wire VNB,
 `endif
     output wire X
 );
