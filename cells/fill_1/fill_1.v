@@ -1,0 +1,11 @@
+// Row fill, 1 site wide: carries the rails, wells and implants.
+`timescale 1ns / 1ps
+module fill_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+endmodule

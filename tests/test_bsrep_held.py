@@ -1,0 +1,54 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "bsrep_held.sp"
+NODES = ("h1", "h2", "h3", "l1", "l2", "l3")
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def measure(tmp_path, levels, vdd=0.5):
+    # The deck's own .control block, run on ideal sources in place of the chains
+    control = re.search(r"^\.control$.*?^\.endc$", DECK.read_text(), re.M | re.S).group(0)
+    lines = ["held level measurement on ideal sources", f"Vpwr vpwr 0 {vdd}"]
+    lines += [f"V{node} {node} 0 {levels[node]}" for node in NODES]
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines + [control, ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    match = re.search(r"held_x_error_pct\s*=\s*([-+0-9.eE]+)", result.stdout)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1))
+
+
+def clean(vdd=0.5):
+    return dict(h1=vdd, h2=vdd, h3=vdd, l1=0, l2=0, l3=0)
+
+
+def test_clean_chain_reads_zero(tmp_path):
+    assert measure(tmp_path, clean()) == pytest.approx(0, abs=1e-9)
+
+
+def test_sag_of_a_held_one_in_percent_of_vdd(tmp_path):
+    levels = dict(clean(), h3=0.45)
+    assert measure(tmp_path, levels) == pytest.approx(10)
+
+
+def test_worst_stage_is_picked_in_both_orders(tmp_path):
+    first = dict(clean(), h1=0.44, l3=0.02)
+    second = dict(clean(), h1=0.49, l3=0.06)
+    assert measure(tmp_path, first) == pytest.approx(12)
+    assert measure(tmp_path, second) == pytest.approx(12)
+
+
+def test_worst_of_the_low_chain_in_both_orders(tmp_path):
+    assert measure(tmp_path, dict(clean(), l1=0.03, l2=0.01)) == pytest.approx(6)
+    assert measure(tmp_path, dict(clean(), l1=0.01, l2=0.03)) == pytest.approx(6)
+
+
+def test_scales_with_the_supply(tmp_path):
+    levels = dict(clean(0.35), l2=0.035)
+    assert measure(tmp_path, levels, vdd=0.35) == pytest.approx(10)
