@@ -2,8 +2,8 @@ Bootstrap capacitor density
 ===========================
 
 The bootstrap capacitors CB1 and CB2 of bsrep_1 are
-sky130_fd_pr__pfet_01v8_lvt gate capacitors. Each sits in an n-well island
-tied to its higher plate, with the gate on the lower plate.
+sky130_fd_pr__pfet_01v8_lvt gate capacitors whose source, drain and n-well all
+sit on VA, in islands tied to VA.
 
 .. list-table::
    :header-rows: 1
@@ -11,21 +11,28 @@ tied to its higher plate, with the gate on the lower plate.
    * - capacitor
      - gate
      - source, drain and n-well
-     - island junction on
+     - mode
    * - CB1
-     - VA
      - VBP
-     - VBP (part of Cp)
+     - VA
+     - accumulation
    * - CB2
      - VBN
      - VA
-     - VA (driven)
+     - inversion
 
 With the body on a plate, the device is a two-terminal capacitor and the
-whole gate charge couples the two plates. The only parasitic it adds is the
-junction of its island to the substrate. The islands sit in a band about
-1.2 um tall, so a finger is at most W = 0.85 um, and we measured L = 1, 2 and
-4 um.
+whole gate charge couples the two plates. The island's junction to the
+substrate loads the driven node VA and no boosted node. The islands sit in a
+band about 1.2 um tall, so a finger is at most W = 0.85 um here and 0.64 um in
+the cell's final template, and we measured L = 1, 2 and 4 um.
+
+This bench measures the inversion-mode pfet, which is CB2 as drawn. We first
+measured it for CB1 as well, in an island on VBP with its gate on VA. There the
+island's junction falls on VBP, and the figures below show that it caps such a
+CB1 at eta = 0.59. CB1 is therefore drawn in accumulation, gate on VBP, in the
+VA island beside CB2. Its density was seen at 2.4 to 3.3 fF/um2 in a deck
+outside this bench and is not yet measured here, which signoff/pending lists.
 
 We first measured inverted sky130_fd_pr__nfet_01v8_lvt capacitors in the
 grounded substrate, the form the plan named (ursa-lane architecture, section
@@ -660,9 +667,9 @@ ss, -40 C, 0.35 V and s = 0.4 the coupling of the nfet CB1 is 1.23 fF/um2 and
 the gate-to-body part it adds to VBP is 1.20 fF/um2. With no other
 capacitance on VBP its eta is at most 1.23/(1.23 + 1.20) = 0.51, which gives
 s = 0.01, however large it is drawn. The nfet CB2 reaches eta of at most
-1.69/(1.69 + 0.53) = 0.76. CB1 and CB2 are therefore drawn as pfet_01v8_lvt
-capacitors in islands tied to their higher plate, whose coupling at the same
-point is 2.08 fF/um2 with no gate-to-body part.
+1.69/(1.69 + 0.53) = 0.76. The capacitors are therefore drawn as
+pfet_01v8_lvt devices, whose inversion-mode coupling at the same point is
+2.08 fF/um2 with no gate-to-body part.
 
 Checks
 ------

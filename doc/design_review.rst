@@ -1,0 +1,205 @@
+Design review table
+===================
+
+This table follows every finding against the design, from the review of the plan and from
+the work since, with the case that fails, its severity, the fix and what covers it. A check
+that does not exist yet is named by its row in signoff/pending.
+
+Findings of the plan review
+---------------------------
+
+The plan went through one review before design work. We carry its nine findings here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - high
+     - Eq. 2 assumed that G enters each boost at VDD. It enters at the opposite boosted level,
+       so with eta = 0.75 and alternating data G swings only between 1.4 VDD and -0.4 VDD, and
+       plain eq. 2 missed the simulated step by 6 to 47%.
+     - Sizing uses the charge-balance boost s = (2 eta - 1)/(2 - eta), with eta of at least
+       0.75. The eq. 2 comparison takes G's starting level from the same run and CB and Cp
+       from the extracted netlist over the actual swing.
+     - bench bsrep_boost, rows bsrep1_eq2 (locked) and the G-level row. Pending:
+       ``ursa_sc:spec:bsrep1_eq2``, ``plan:bench:bsrep_boost``.
+   * - 2
+     - high
+     - Held levels over 64-bit runs at the slow stated rates collapse through lvt leakage
+       (about 1 nA/um at Vgs = 0), so a droop bound on long runs and the diode row failed on a
+       correct cell, and the planted faults pointed at rows that already failed.
+     - Held levels are bound only ten cell delays after an edge. Long-run levels and the diode
+       current are reported, at 25 C and 125 C.
+     - bench bsrep_boost and bsrep_diode, faults feedback cut and small capacitor. Pending:
+       ``plan:bench:bsrep_diode``, ``plan:fault:feedback_cut``,
+       ``plan:fault:small_capacitor``.
+   * - 3
+     - high
+     - The rising output edge is not bootstrapped the same way. X rises only after the weak
+       lvt n-channel device of the input inverter pulls VA down against both capacitors. In a
+       schematic chain at ss, -40 C an isolated 1 was lost after two segments.
+     - The input inverter is sized for equal delays. Each cell has a skew row, link4 a
+       narrowest-bit row on every segment end, and the charge lost per edge is reported.
+     - schematic sizing run (doc/bsrep_sizing.rst), bench bsrep_skew. Pending:
+       ``plan:bench:bsrep_skew``, ``plan:bench:bsrep_isi``.
+   * - 4
+     - high
+     - The synchroniser's tau in weak inversion is about 2 us at ss, -40 C, 0.5 V, longer than
+       the stated bit times, so the MTBF at the first stated rates came to microseconds.
+     - The stated rates follow from tau and Tw at ss, -40 C with an MTBF of at least ten
+       years, and are fixed before link4's specification is locked.
+     - bench syncff_tau, link4_prbs MTBF row. Pending: ``ursa_sc:spec:syncff1_tau_fit``,
+       ``plan:cell:syncff_1``.
+   * - 5
+     - high
+     - CI could not end within 60 minutes on two cores.
+     - The budget is set for two cores, one ngspice process covers a whole table, and every
+       issue reports stage times on eight cores and one two-core run.
+     - the two-core run of each issue's closing note.
+   * - 6
+     - medium
+     - Capacitor density was a typical figure. At ss, -40 C, 0.35 V an inverted
+       nfet_01v8_lvt gives far less in the boosted state.
+     - Capacitors are sized at the worst-case density, and a cell wider than the tap reach
+       carries its own taps.
+     - doc/capacitor_study.rst (bench cap_density), drc of bsrep_1. See also findings 10
+       and 11.
+   * - 7
+     - medium
+     - The rule table promised nine met1 tracks a row, but the two edge tracks lie under the
+       rails.
+     - Seven signal tracks are listed, and the template reader checks the count.
+     - tests/test_rules.py (track count and rail clearance cases). Placer part pending:
+       ``plan:build:placer``.
+   * - 8
+     - medium
+     - The placer treated everything short of optimal as an error, so a case just past a limit
+       could not tell a proof of infeasibility from an exhausted limit.
+     - Three outcomes in both solvers: optimal with cost, proved infeasible, undecided.
+     - Pending: ``plan:build:placer``.
+   * - 9
+     - high
+     - The KLayout deck keeps every two n-wells 1.27 um apart, and the flipped row's well
+       reaches into the cell, so an island for MPC and MPD in the top half of a row fails drc
+       and abutment.
+     - The island sits in a band of its own, 1.27 um clear of every other well and of both
+       side edges.
+     - drc and abutment of bsrep_1 (signoff). The band is now set by finding 12.
+
+Findings since the plan review
+------------------------------
+
+These came from the capacitor study and from drawing the template and bsrep_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 10
+     - high
+     - The plan's capacitors are inverted nfet_01v8_lvt with the gate on the higher node. At
+       ss, -40 C, 0.35 V, CB1's gate-to-body part on VBP (1.20 fF/um2) is as large as its
+       coupling (1.23 fF/um2), so eta cannot exceed 0.51 however large CB1 is drawn. CB2
+       alone reaches at most 0.76.
+     - CB1 and CB2 are pfet_01v8_lvt capacitors whose source, drain and well sit on VA, in
+       n-well islands tied to VA. The well junction then loads the driven VA and not a
+       boosted node.
+     - doc/capacitor_study.rst (bench cap_density), lvs of bsrep_1, bench bsrep_boost
+       (pending ``plan:bench:bsrep_boost``).
+   * - 11
+     - high
+     - A CB1 drawn as an inversion pfet in the VBP island puts the island's well junction on
+       VBP. Its sidewall alone is 0.55 fF per um of island, which caps eta at 0.59 in a
+       1.2 um band.
+     - CB1 is an accumulation-mode pfet with its gate on VBP and its source, drain and well on
+       VA, in an island tied to VA. Only MPC and MPD stay in a small VBP island.
+     - doc/capacitor_study.rst (the junction figures), lvs of bsrep_1. The accumulation
+       density itself is pending: ``plan:study:accumulation_capacitor``.
+   * - 12
+     - high
+     - With the VPWR well reaching 0.19 um past the top edge, a cut in the well leaves well
+       edges inside the band shared with the flipped row. Rows offset sideways then form
+       necks narrower than nwell.1 (signoff abutment: nwell.1 at (2.812, 3.33) of one bsrep_1
+       against (29.212, 3.33) of another).
+     - The VPWR well reaches 0.42 um past the top edge, so the band shared with the flipped
+       row is a legal well by itself. Every cell keeps that band at full width, and a cut
+       stays below it. An island is then limited to 0.635 to 1.64 um.
+     - abutment of bsrep_1 (signoff); tests/test_rules.py.
+   * - 13
+     - medium
+     - An island nearer than 0.635 um to the VGND edge comes within 1.27 um of the island of
+       the same cell mirrored in the row below.
+     - The island band starts at half of nwell.2a above the VGND edge.
+     - abutment of bsrep_1 (signoff).
+   * - 14
+     - medium
+     - A one-site tap cannot enclose its n-tap by 0.18 um of well without the well spilling
+       past its side edges, where it would come within 1.27 um of a neighbour's island.
+     - tap_1 is two sites wide, with its taps in the middle.
+     - drc and abutment of tap_1 (signoff).
+   * - 15
+     - medium
+     - The plan let lvtn stop half its spacing short of a side edge. Beside a cell whose lvtn
+       reaches the edge that leaves 0.19 um, under lvtn.2.
+     - A cell's lvtn reaches the edge or stops a full spacing short.
+     - tests/test_rules.py (lvtn edge gap case).
+   * - 16
+     - medium
+     - Implant bands that reach the rails meet at a corner where taps of two rows are offset
+       sideways, which breaks nsdm.1 and psdm.1.
+     - Implants stop half their spacing short of both rails, and tap_1 keeps its opposite
+       implant in a zone inside the cell.
+     - abutment of tap_1 with the other row cells (signoff).
+   * - 17
+     - medium
+     - A cell wider than the tap reach carries its own taps, which tie its wells to the rails,
+       so it cannot also have VPB and VNB ports. signoff reports the ports as shorted.
+     - bsrep_1 has the ports A, X, VPWR and VGND, and its schematic ties the bodies to the
+       rails.
+     - lvs of bsrep_1 (signoff).
+   * - 18
+     - low
+     - Magic's extraction gives n-well only an area capacitance (120 aF/um2) and no sidewall,
+       so the VBP island's junction is under-counted in the netlist that the benches
+       simulate.
+     - The VBP island holds only MPC and MPD. The eq. 2 comparison adds the sidewall from
+       the capacitor study to Cp.
+     - Pending: ``plan:bench:bsrep_boost``, ``plan:model:nwell_sidewall``.
+
+Cases from the second review of the plan
+----------------------------------------
+
+These cases were found by reading the plan. Each was run on the shortest simulation that
+would show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 19
+     - high
+     - With A held at 1, MPD leaks into G, which drains only through MND and MNC, and MNC's
+       gate is G itself. G settles above ground and X can sag, lifting the next stage's G
+       further. With L = 0.35 um on MPD and MNC, a chain of three at tt, 25 C, 0.35 V sagged
+       17% at the first output and lost the level at the third (``run.py held``, commit
+       98e1444).
+     - MPD, MND, MPC and MNC use L = 0.5 um. G still settles at 0.13 V at tt, 25 C, 0.35 V,
+       but every X of the chain stays within 0.1% of VDD of its rail.
+     - row bsrep1_held_level (bench bsrep_held, extracted chain of three, both corners, 0.5 V
+       and 0.35 V, at most 10% of VDD).
