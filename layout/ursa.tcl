@@ -1,7 +1,4 @@
-# Shared drawing procedures of the ursa_sc cell generators. Lengths are in um, with the
-# origin at the lower left corner of the cell. The template numbers come from the Tcl file
-# that template/rules.py writes from template/rules.toml.
-
+# Lengths are in um from the cell's lower left corner
 namespace eval ursa {
     variable rules
     variable width 0
@@ -23,7 +20,6 @@ namespace eval ursa {
     variable mcon 0.17
     variable mcon_end 0.06
     variable mcon_side 0.03
-    variable via1 0.15
     variable ports {}
     variable hints
 }
@@ -103,12 +99,6 @@ proc ursa::frame {sites} {
     variable width
     set width [ursa::ongrid [expr {$sites * [ursa::get site.width]}]]
     return $width
-}
-
-# Sites needed to hold everything up to x, with the right-hand keep-out
-proc ursa::sites_for {x} {
-    set site [ursa::get site.width]
-    return [expr {int(ceil(($x + [ursa::get keepout.diff_side]) / $site - 1e-9))}]
 }
 
 proc ursa::width {} {
@@ -278,12 +268,6 @@ proc ursa::contact_column {ctype x y0 y1} {
     return [list [expr {$start - $li_end}] [expr {$start + $span + $li_end}]]
 }
 
-proc ursa::mcon_at {x y} {
-    variable mcon
-    set half [expr {$mcon / 2.0}]
-    ursa::rect mcon [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Poly contact centred at x y. The poly pad takes its long enclosure along x. The li pad
 # takes its long enclosure along x or y, whichever keeps it clear of the li beside it.
 proc ursa::poly_contact {x y {li_along x}} {
@@ -357,24 +341,6 @@ proc ursa::fingers {type x0 y0 w l count} {
         set li [ursa::contact_column $ctype $c [expr {$y0 + $contact_diff}] [expr {$y1 - $contact_diff}]]
     }
     return [dict create sd $sd gate $gates x1 $x li $li y0 $y0 y1 $y1 l $l]
-}
-
-# Gate poly of a finger row, with its end caps, stretched to reach from ylo to yhi
-proc ursa::gate_poly {row index ylo yhi} {
-    set x [lindex [dict get $row gate] $index]
-    set half [expr {[dict get $row l] / 2.0}]
-    ursa::rect poly [expr {$x - $half}] $ylo [expr {$x + $half}] $yhi
-}
-
-proc ursa::endcaps {row} {
-    variable poly_endcap
-    set y0 [dict get $row y0]
-    set y1 [dict get $row y1]
-    foreach x [dict get $row gate] {
-        set half [expr {[dict get $row l] / 2.0}]
-        ursa::rect poly [expr {$x - $half}] [expr {$y0 - $poly_endcap}] [expr {$x + $half}] $y0
-        ursa::rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] [expr {$y1 + $poly_endcap}]
-    }
 }
 
 # MET1 RUNS
