@@ -17,6 +17,7 @@ namespace eval ursa {
     variable poly_contact 0.05
     variable poly_contact_end 0.08
     variable poly_contact_diff 0.19
+    variable poly_contact_pdiff 0.235
     variable mcon 0.17
     variable mcon_end 0.06
     variable mcon_side 0.03

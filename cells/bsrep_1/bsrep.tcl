@@ -167,7 +167,7 @@ proc bsrep::island {x0 caps plate_net plate_track group} {
     set half [expr {$::ursa::contact / 2.0}]
     set ptop [dict get $b island_ptop]
     set pbottom [dict get $b island_pbottom]
-    set row_y [dict get $b gate_row]
+    set contact_y [ursa::ongrid [expr {$ptop + $::ursa::poly_contact_pdiff + $::ursa::contact / 2.0}]]
     set space [ursa::get kit.diff_space]
     set taps {}
     set x [expr {$x0 + [ursa::get kit.nwell_enclose_pdiff]}]
@@ -186,9 +186,9 @@ proc bsrep::island {x0 caps plate_net plate_track group} {
             set count [expr {min($left, $group)}]
             set row [ursa::fingers pfetlvt $x $y0 $w $l $count]
             for {set index 0} {$index < $count} {incr index} {
-                set g [bsrep::gate_up $row $index $row_y]
+                set g [bsrep::gate_up $row $index $contact_y]
                 set ty [ursa::track $gate_track]
-                ursa::rect li [expr {$g - $half}] [expr {$ty - $half}] [expr {$g + $half}] $row_y
+                ursa::rect li [expr {$g - $half}] [expr {$ty - $half}] [expr {$g + $half}] $contact_y
                 ursa::connect $gate_net $gate_track $g
             }
             foreach sd [dict get $row sd] {
@@ -230,7 +230,8 @@ proc bsrep::step {net from to x} {
 # inverter, the VBP island with MPC and MPD, and a second VA island with CB1. This keeps VBN,
 # G and VBP, the nodes that carry the boost, short. Well taps stand at the left end, after
 # the input inverter and before the output inverter.
-# met1 tracks: 0 VBN, 1 VA, 2 VBP, 3 X, 4 gate contacts, 5 G, 6 A.
+# met1 tracks: 1 VA, 2 VBN or VBP (over the island that couples them to VA), 3 X, 4 gate
+# contacts, 5 G, 6 A. Track 0, beside the VGND rail, stays empty.
 proc bsrep::draw {name sizes} {
     ursa::begin $name
     # The cell's own taps tie its wells to the rails, so it has no well ports.
@@ -260,16 +261,16 @@ proc bsrep::draw {name sizes} {
     # VA island with CB2, clear of the tap's n-well
     set tap_well [expr {$tap_x + $::ursa::contact / 2.0 + 0.005 + [ursa::get kit.nwell_enclose_pdiff]}]
     set x [expr {max($x + $to_well, $tap_well + $nwell_space)}]
-    set first [bsrep::island $x [list [list [dict get $sizes CB2] VBN 0]] VA 1 $group]
+    set first [bsrep::island $x [list [list [dict get $sizes CB2] VBN 2]] VA 1 $group]
     set first [bsrep::island_end $first [dict get $first next] VA 1]
 
     # MND (G | VBN) and MNC (VBN | VGND)
     lassign [dict get $sizes MND] wnd lnd mnd_count
     lassign [dict get $sizes MNC] wnc lnc mnc_count
     set x [expr {[dict get $first x1] + $to_well}]
-    set mnd [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnd}] $wnd $lnd $mnd_count {G 5} {VBN 0} A 6]
+    set mnd [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnd}] $wnd $lnd $mnd_count {G 5} {VBN 2} A 6]
     set x [expr {[dict get $mnd x1] + $diff_space}]
-    set mnc [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnc}] $wnc $lnc $mnc_count {VBN 0} {VGND rail} G 5]
+    set mnc [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnc}] $wnc $lnc $mnc_count {VBN 2} {VGND rail} G 5]
 
     # middle tap and output inverter, in the VPWR well between the islands
     set cut_left [expr {[dict get $first x1] + $nwell_space}]
