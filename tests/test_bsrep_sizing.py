@@ -58,8 +58,9 @@ def test_skew_sign_follows_the_slower_edge():
 # CHARGE BALANCE
 def test_eta_inverts_the_boost():
     assert run.eta_of_boost(0.4) == pytest.approx(0.75)
-    eta, s = run.boost(3e-15, 1e-15)
-    assert run.eta_of_boost(s) == pytest.approx(eta)
+    for eta in (0.6, 0.75, 0.9):
+        s = (2 * eta - 1) / (2 - eta)
+        assert run.eta_of_boost(s) == pytest.approx(eta)
 
 
 def test_boosts_read_both_sides_of_g():
@@ -79,12 +80,6 @@ def test_worst_boost_in_both_orders():
 def test_worst_boost_of_nothing_fails():
     with pytest.raises(run.BenchError):
         run.worst_boost({})
-
-
-def test_boost_at_eta_three_quarters():
-    eta, s = run.boost(3e-15, 1e-15)
-    assert eta == pytest.approx(0.75)
-    assert s == pytest.approx(0.4)
 
 
 def test_steady_levels_match_closed_form_with_cp_on_g():

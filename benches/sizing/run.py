@@ -126,11 +126,6 @@ def worst_boost(per_condition):
                 for side, figures in sides.items()), key=lambda item: item[2]["eta"])
 
 
-def boost(cb, cp):
-    eta = cb / (cb + cp)
-    return eta, (2 * eta - 1) / (2 - eta)
-
-
 # IDEAL CHARGE BALANCE
 def steady_levels(cb1, cb2, c_g, c_bp, c_bn, vdd):
     # Upper boost: V_hi (CB1 + C_bp + C_g) = 2 CB1 VDD + C_bp VDD + C_g V_lo.
