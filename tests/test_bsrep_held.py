@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -7,8 +6,6 @@ import pytest
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "bsrep_held.sp"
 NODES = ("h1", "h2", "h3", "l1", "l2", "l3")
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def measure(tmp_path, levels, vdd=0.5):

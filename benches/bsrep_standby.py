@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+import bisect
+import math
+import os
+import sys
+from pathlib import Path
+
+WAVES = "standby.txt"
+COLUMNS = ("vpwr", "a_low", "x_low", "a_high", "x_high")
+LEVELS = ("low", "high")
+SECOND_EDGE_LIMIT = 1.5
+LEVEL_TOLERANCE = 0.1
+
+# Two edges after the stand-by and at least six more of alternating data, so that the last
+# rising and falling edges stand for the steady state.
+MINIMUM_EDGES = 8
+
+
+class BenchError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def read_waves(path, names):
+    """Time and named columns of an ngspice wrdata file, which pairs every vector with its own time column."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    time = []
+    columns = {name: [] for name in names}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: non-finite value")
+        times = values[0::2]
+        if max(times) - min(times) > 1e-9 * max(abs(times[0]), 1e-30):
+            raise BenchError(f"{path}:{number}: the time columns disagree")
+        if time and times[0] < time[-1]:
+            raise BenchError(f"{path}:{number}: time runs backwards")
+        time.append(times[0])
+        for name, value in zip(names, values[1::2]):
+            columns[name].append(value)
+    if len(time) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return time, columns
+
+
+def supply(columns):
+    levels = columns["vpwr"]
+    vdd = levels[0]
+    if vdd <= 0 or max(levels) - min(levels) > 1e-3 * vdd:
+        raise BenchError(f"vpwr is not a constant positive supply ({min(levels):g} to {max(levels):g} V)")
+    return vdd
+
+
+def crossings(time, values, level):
+    """Times and directions (+1 rising, -1 falling) at which a waveform crosses a level."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if (before > level) != (after > level):
+            fraction = (level - before) / (after - before)
+            moment = time[index - 1] + fraction * (time[index] - time[index - 1])
+            found.append((moment, 1 if after > before else -1))
+    return found
+
+
+def value_at(time, values, moment):
+    index = bisect.bisect_left(time, moment)
+    if index <= 0:
+        return values[0]
+    if index >= len(time):
+        return values[-1]
+    fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+# EDGES
+
+def edges(time, a, x, vdd):
+    """Every input edge with its output crossing, and whether X holds the new level at the next edge."""
+    half = vdd / 2
+    inputs = crossings(time, a, half)
+    outputs = crossings(time, x, half)
+    found = []
+    for index, (start, direction) in enumerate(inputs):
+        end = inputs[index + 1][0] if index + 1 < len(inputs) else time[-1]
+        delay = None
+        for moment, sense in outputs:
+            if start <= moment <= end and sense == direction:
+                delay = moment - start
+                break
+        target = vdd if direction > 0 else 0.0
+        settled = abs(value_at(time, x, end) - target) <= LEVEL_TOLERANCE * vdd
+        found.append({"time": start, "rising": direction > 0, "delay": delay, "settled": settled})
+    return found
+
+
+def steady_delays(found):
+    """Delays of the last rising and the last falling edge."""
+    delays = {}
+    for rising in (True, False):
+        last = [edge for edge in found if edge["rising"] == rising][-1]
+        delays[rising] = last["delay"]
+    return delays
+
+
+# FIGURES
+
+def analyse(time, columns):
+    vdd = supply(columns)
+    figures = {}
+    failures = []
+    ratios = {}
+    for level in LEVELS:
+        found = edges(time, columns[f"a_{level}"], columns[f"x_{level}"], vdd)
+        if len(found) < MINIMUM_EDGES:
+            raise BenchError(f"a_{level} has {len(found)} edges, at least {MINIMUM_EDGES} are needed")
+        first_rising = level == "low"
+        if found[0]["rising"] != first_rising:
+            raise BenchError(f"a_{level} does not start held {level}")
+
+        steady = steady_delays(found)
+        for rising, name in ((True, "rise"), (False, "fall")):
+            if steady[rising] is None:
+                failures.append(f"held {level}: no steady-state {name} edge at X")
+            else:
+                figures[f"steady_{name}_ns_from_{level}"] = 1e9 * steady[rising]
+
+        for order, edge in (("first", found[0]), ("second", found[1])):
+            reference = steady[edge["rising"]]
+            if edge["delay"] is not None:
+                figures[f"{order}_edge_delay_ns_from_{level}"] = 1e9 * edge["delay"]
+                if reference:
+                    figures[f"{order}_edge_ratio_from_{level}"] = edge["delay"] / reference
+        figures[f"first_edge_reached_from_{level}"] = int(found[0]["delay"] is not None)
+
+        second = found[1]
+        if second["delay"] is None:
+            failures.append(f"held {level}: the second edge does not reach X within its bit")
+        elif not second["settled"]:
+            failures.append(f"held {level}: X is not at its new level at the end of the second bit")
+        if f"second_edge_ratio_from_{level}" in figures:
+            ratio = figures[f"second_edge_ratio_from_{level}"]
+            ratios[level] = ratio
+            if ratio > SECOND_EDGE_LIMIT:
+                failures.append(f"held {level}: the second edge takes {ratio:.3f} times its steady-state delay")
+
+    if len(ratios) == len(LEVELS):
+        figures["second_edge_ratio_worst"] = max(ratios.values())
+    figures["bsrep1_second_edge_ok"] = int(not failures)
+    return figures, failures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set")
+    time, columns = read_waves(Path(folder) / WAVES, COLUMNS)
+    figures, failures = analyse(time, columns)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"bsrep_standby: {failure}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"bsrep_standby: {error}", file=sys.stderr)
+        sys.exit(2)

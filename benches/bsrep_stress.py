@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+WAVES = "bsrep_stress.txt"
+CELL = "bsrep_1"
+INSTANCE = "xdut"
+GROUND = "vgnd"
+
+# Ports of the DUT and the top-level nodes they connect to in the deck
+PORTS = {"a": "a", "x": "x", "vpwr": "vpwr", GROUND: "0"}
+TERMINALS = ("drain", "gate", "source", "body")
+
+
+class BenchError(Exception):
+    pass
+
+
+# WAVEFORMS
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    header = [name.lower() for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise BenchError(f"{path}: the first line must name the columns, starting with time")
+    if len(set(header)) != len(header):
+        raise BenchError(f"{path} names a column twice")
+    columns = {name: [] for name in header}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise BenchError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path}:{number}: value is not finite")
+        if columns["time"] and values[0] < columns["time"][-1]:
+            raise BenchError(f"{path}:{number}: time runs backwards")
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return columns
+
+
+def column(net):
+    """Waveform column of a net of the DUT, or None for ground."""
+    node = PORTS.get(net, f"{INSTANCE}.{net}")
+    return None if node == "0" else f"v({node})"
+
+
+# NETLIST
+
+def subcircuit(text, name):
+    """Element lines of one subcircuit, with continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    body = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            body = []
+        elif body is not None and keyword.startswith(".ends"):
+            return body
+        elif body is not None and not keyword.startswith("*"):
+            body.append(line)
+    raise BenchError(f"no complete subcircuit {name}")
+
+
+def devices(text, cell=CELL):
+    """Name, model and drain, gate, source and body nets of every MOS device of a cell."""
+    found = []
+    for line in subcircuit(text, cell):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if words[0][0].lower() not in "xm":
+            continue
+        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        model = words[first - 1]
+        if not re.search(r"__[np]fet", model, re.I):
+            continue
+        nodes = [node.lower() for node in words[1:first - 1]]
+        if len(nodes) != 4:
+            raise BenchError(f"{words[0]} of {cell} has {len(nodes)} nodes, expected drain, gate, source, body")
+        found.append((words[0], model, dict(zip(TERMINALS, nodes))))
+    if not found:
+        raise BenchError(f"subcircuit {cell} holds no MOS device")
+    return found
+
+
+# STRESS
+
+def largest_difference(time, first, second):
+    """Largest |first - second| and its time. None stands for ground."""
+    zeros = [0.0] * len(time)
+    first, second = first or zeros, second or zeros
+    worst, moment = -1.0, time[0]
+    for when, one, other in zip(time, first, second):
+        if abs(one - other) > worst:
+            worst, moment = abs(one - other), when
+    return worst, moment
+
+
+def worst_oxide(waves, found):
+    """Largest gate-to-terminal voltage over all devices, its time, and every device terminal that sees it."""
+    time = waves["time"]
+
+    def trace(name, net):
+        key = column(net)
+        if key is None:
+            return None
+        if key not in waves:
+            raise BenchError(f"net {net} of {name} has no waveform ({key})")
+        return waves[key]
+
+    # Many devices share a gate and terminal net pair, so each pair is scanned once.
+    stress = {}
+    places = {}
+    for name, model, nets in found:
+        gate = trace(name, nets["gate"])
+        for terminal in ("drain", "source", "body"):
+            pair = (nets["gate"], nets[terminal])
+            if pair not in stress:
+                stress[pair] = largest_difference(time, gate, trace(name, nets[terminal]))
+                places[pair] = []
+            places[pair].append(f"{name} gate to {terminal}")
+    pair = max(stress, key=lambda key: stress[key][0])
+    voltage, moment = stress[pair]
+    return voltage, moment, pair[0], pair[1], places[pair]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing")
+    found = devices(netlist.read_text(errors="replace"))
+    waves = read_waves(folder / WAVES)
+
+    voltage, moment, gate, other, places = worst_oxide(waves, found)
+    shown = ", ".join(places[:6]) + (f" and {len(places) - 6} more" if len(places) > 6 else "")
+    print(f"# largest oxide voltage between nets {gate} and {other}, {1e6 * moment:.5g} us into the run: {shown}")
+    print(f"# {len(found)} devices checked")
+    print(f"max_oxide_v = {voltage:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"bsrep_stress: {error}", file=sys.stderr)
+        sys.exit(2)
