@@ -196,7 +196,10 @@ def replay_deck(header, elements, joined, drives, window, title):
             lines.append(f"Vd_{net} {net} 0 0")
             continue
         span = t1 - t0
-        inside = [(t - t0, v) for t, v in zip(times, values) if t0 < t < t1]
+        # Points closer than a billionth of the window to its ends would ask ngspice for a
+        # step it cannot take.
+        margin = span * 1e-9
+        inside = [(t - t0, v) for t, v in zip(times, values) if t0 + margin < t < t1 - margin]
         points = [(0.0, interpolate(times, values, t0))] + inside + [(span, interpolate(times, values, t1))]
         back = [(2 * span - t, v) for t, v in reversed(points[:-1])]
         pairs = [f"{t:.12e} {v:.9e}" for t, v in points + back]

@@ -76,8 +76,10 @@ end
 if 20 * (again_x_fall - again_a_fall) > ui_new
   let ui_new = 20 * (again_x_fall - again_a_fall)
 end
-let step = ui_new / 100
-let stop = 139 * ui_new
+* The charge balance of an edge is sensitive to the time step: against ui/100, a step of ui/400
+* moved the eq. 2 error by up to 4 points at ss, -40 C, 0.35 V on a trial sizing.
+let step = ui_new / 400
+let stop = 140 * ui_new
 set ui_value = $&ui_new
 set step_value = $&step
 set stop_value = $&stop

@@ -296,3 +296,19 @@ def test_main_on_an_empty_folder_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert boost.main() == 1
     assert "no waveform file" in capsys.readouterr().err
+
+
+def test_replay_drops_points_at_the_window_ends():
+    # A point recorded a hair after the window opens ended an extracted replay with a time
+    # step too small at its first point (tt, 25 C, 0.35 V), so such points are left out.
+    elements = [("Cb", ["va", "vbp"], "100f", []), ("Cg", ["g", "VGND"], "30f", [])]
+    times, values = ramp(0, 1e-6, 0.5, 0.8)
+    times = [times[0], times[0] + 1e-20] + times[1:-1] + [times[-1] - 1e-20, times[-1]]
+    values = [values[0], values[0]] + values[1:-1] + [values[-1], values[-1]]
+    drives = {"VGND": (None, None), "va": ramp(0, 1e-6, 0.0, 0.5), "vbp": (times, values),
+              "g": ramp(0, 1e-6, -0.2, 0.8)}
+    deck, meters = boost.replay_deck("* no models", elements, {"vbp", "g"}, drives, (0, 1e-6), "replay test")
+    pwl = deck.split("Vd_vbp vbp 0 pwl(")[1].split("+ )")[0]
+    fields = [field for line in pwl.splitlines() for field in line.lstrip("+ ").split()]
+    points = [float(field) for field in fields[::2]]
+    assert all(later - earlier > 1e-15 for earlier, later in zip(points, points[1:]))

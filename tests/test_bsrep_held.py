@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "bsrep_held.sp"
-NODES = ("h1", "h2", "h3", "l1", "l2", "l3")
+NODES = tuple(f"{side}{stage}" for side in "hl" for stage in range(1, 11))
 
 
 def measure(tmp_path, levels, vdd=0.5):
@@ -22,7 +22,7 @@ def measure(tmp_path, levels, vdd=0.5):
 
 
 def clean(vdd=0.5):
-    return dict(h1=vdd, h2=vdd, h3=vdd, l1=0, l2=0, l3=0)
+    return {node: vdd if node.startswith("h") else 0 for node in NODES}
 
 
 def test_clean_chain_reads_zero(tmp_path):
@@ -49,3 +49,17 @@ def test_worst_of_the_low_chain_in_both_orders(tmp_path):
 def test_scales_with_the_supply(tmp_path):
     levels = dict(clean(0.35), l2=0.035)
     assert measure(tmp_path, levels, vdd=0.35) == pytest.approx(10)
+
+
+def test_last_stage_of_the_chain_counts(tmp_path):
+    assert measure(tmp_path, dict(clean(), h10=0.4499)) == pytest.approx(10.02)
+    assert measure(tmp_path, dict(clean(), l10=0.0501)) == pytest.approx(10.02)
+
+
+def test_a_level_that_flips_late_in_the_chain(tmp_path):
+    # X of each stage in percent of VDD, with A held high, for a trial sizing of bsrep_1
+    # (MNI 40, CB1 28, CB2 58, MPD 2 x 0.5/0.5, MND 2, MPC 0.42/2, MNC 0.42/1.6, MNO 0.42/1.2,
+    # MPO 0.42/1.5) at tt, 25 C, 0.35 V. A chain of three read 9.7% and passed.
+    percent = [95.53, 92.744, 90.29, 87.401, 82.497, 65.281, 8.6094, 0.025179, 0.010548, 0.010535]
+    levels = dict(clean(0.35), **{f"h{stage}": 0.35 * value / 100 for stage, value in enumerate(percent, 1)})
+    assert measure(tmp_path, levels, vdd=0.35) == pytest.approx(100 - 0.010535, rel=1e-6)
