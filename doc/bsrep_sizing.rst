@@ -132,4 +132,51 @@ G does settle well above ground at tt, as the review expected, but X stays withi
 of its rail at every stage. The same case failed with the first sizing, whose MPD and MNC had
 L = 0.35 um: at tt, 25 C, 0.35 V the first X sagged 17% and the third stage flipped
 (``run.py held`` at commit 98e1444). The row
-bsrep1_held_level binds this on the extracted netlist.
+bsrep1_held_level binds this on the extracted netlist, over a chain of ten.
+
+After extraction
+================
+
+The benches of the extracted cell (doc/datasheet.rst) show misses that the schematic did not:
+the skew at ss, -40 C (-42% at 0.5 V, -27% at 0.35 V), eta below 0.75 on the lower side at
+every condition and above the 5% bound of eq. 2 at every condition. The VA islands now carry
+their sidewall junction (264 um of edge), which slows the rising VA and so the falling X.
+
+We searched for a sizing that holds every row on the extracted layout. Each point changed the
+sizes in the schematic and the generator together, passed drc, lvs and abutment, and ran
+benches bsrep_skew, bsrep_boost and bsrep_held (then a chain of three) through
+``signoff sim`` with the benches of commit 9a659e6. 21 points ran in full. The table keeps
+the four that mark the way; each cell lists tt 0.5 V / tt 0.35 V / ss 0.5 V / ss 0.35 V.
+
+===== ======================================== ====== ====================== ===================== =====================
+point sizes changed from the drawn cell        length skew (%)               eq. 2 error (%)       lower eta
+                                               (um)
+===== ======================================== ====== ====================== ===================== =====================
+p00   none                                     170.88 -8 / +9 / -42 / -27    15 / 15 / 20 / 25     .61 / .60 / .57 / .61
+p03   MPC 0.42/1, MND x2, MNC 0.42/0.5         167.52 -6 / +25 / -34 / -1    6.2 / 5.5 / 8.6 / 5.9 .75 / .72 / .69 / .72
+p12   MNI x40, CB2 46, CB1 25, MPC 0.42/2,     217.92 -1 / +25 / -24 / +12   1.0 / 4.6 / 6.9 / 3.4 .78 / .74 / .72 / .74
+      MND x3, MNC 0.42/1, MNO 0.42/0.5,
+      MPO 0.42/1.5
+p20   MNI x40, CB2 58, CB1 28, MPD x2,         253.92 -13 / +18 / -17 / +25  5.3 / 3.4 / 8.2 / 10.1 .81 / .77 / .75 / .77
+      MND x2, MPC 0.42/2, MNC 0.42/1.6,
+      MNO 0.42/1.2, MPO 0.42/1.5
+===== ======================================== ====== ====================== ===================== =====================
+
+The levers pull against each other:
+
+- The eq. 2 error is charge that the precharge devices and MND conduct while A moves. Weak
+  precharge devices cut it, but their gate area sits on G and lowers eta. One finger of MND
+  sends the lower error to 16 to 35%, three fingers drop the lower eta to 0.72.
+- eta of 0.75 on the lower side needs about 58 fingers of CB2, because each finger adds about
+  0.35 fF from VBN to ground for 3.0 fF of coupling at ss, -40 C, 0.5 V.
+- The p to n current ratio at equal width runs from about 8 (ss, -40 C, 0.5 V) to about 100
+  (tt, 25 C, 0.35 V). Only a weak output stage keeps the skew within 25% at all four
+  conditions, and a weak output stage slows the edge of A for the next cell.
+
+p20 holds every row of the time except eq. 2, at half as much length again and with slower
+edges at tt. It is not adopted, because it loses a held level. With A held high at tt, 25 C,
+0.35 V, X of a chain of ten reads 95.5, 92.7, 90.3, 87.4, 82.5, 65.3 and 8.6% of VDD over the
+first seven stages, so the seventh stage flips, while the chain of three that the held row
+then used read 9.7% and passed. The drawn cell holds every stage of the same chain within
+0.11% of its rail. The held bench now runs a chain of ten, and the drawn sizes stay as they
+are, with the skew, eta and eq. 2 misses open in signoff/pending.

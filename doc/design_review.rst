@@ -27,8 +27,10 @@ The plan went through one review before design work. We carry its nine findings 
      - Sizing uses the charge-balance boost s = (2 eta - 1)/(2 - eta), with eta of at least
        0.75. The eq. 2 comparison takes G's starting level from the same run and CB and Cp
        from the extracted netlist over the actual swing.
-     - bench bsrep_boost, rows bsrep1_eq2 (locked) and the G-level row. Pending:
-       ``ursa_sc:spec:bsrep1_eq2``, ``plan:bench:bsrep_boost``.
+     - bench bsrep_boost: rows bsrep1_eq2 (locked), bsrep1_g_high and bsrep1_g_depth, and
+       the two-sided charge balance beside the simulated G levels (doc/datasheet.rst). The G
+       rows pass. bsrep1_eq2 misses after extraction (finding 20), pending
+       ``ursa_sc:spec:bsrep1_eq2``.
    * - 2
      - high
      - Held levels over 64-bit runs at the slow stated rates collapse through lvt leakage
@@ -36,9 +38,10 @@ The plan went through one review before design work. We carry its nine findings 
        correct cell, and the planted faults pointed at rows that already failed.
      - Held levels are bound only ten cell delays after an edge. Long-run levels and the diode
        current are reported, at 25 C and 125 C.
-     - bench bsrep_boost and bsrep_diode, faults feedback cut and small capacitor. Pending:
-       ``plan:bench:bsrep_diode``, ``plan:fault:feedback_cut``,
-       ``plan:fault:small_capacitor``.
+     - bench bsrep_boost (G ten cell delays after each edge, bound; G after 64 equal bits,
+       reported), bench bsrep_diode (rows bsrep1_vbn_min and bsrep1_diode_current at 25 C
+       and 125 C), fault small_capacitor (caught by bsrep1_g_high). The fault feedback_cut is
+       not caught (finding 21), pending ``ursa_sc:faults:feedback_cut``.
    * - 3
      - high
      - The rising output edge is not bootstrapped the same way. X rises only after the weak
@@ -46,8 +49,9 @@ The plan went through one review before design work. We carry its nine findings 
        schematic chain at ss, -40 C an isolated 1 was lost after two segments.
      - The input inverter is sized for equal delays. Each cell has a skew row, link4 a
        narrowest-bit row on every segment end, and the charge lost per edge is reported.
-     - schematic sizing run (doc/bsrep_sizing.rst), bench bsrep_skew. Pending:
-       ``plan:bench:bsrep_skew``, ``plan:bench:bsrep_isi``.
+     - bench bsrep_skew (row bsrep1_skew), bench bsrep_isi (rows bsrep1_isi_spread and
+       bsrep1_isi_lost), bench bsrep_boost (charge lost per edge, reported). bsrep1_skew misses
+       at the slow corner after extraction (finding 22), pending ``ursa_sc:spec:bsrep1_skew``.
    * - 4
      - high
      - The synchroniser's tau in weak inversion is about 2 us at ss, -40 C, 0.5 V, longer than
@@ -173,9 +177,11 @@ These came from the capacitor study and from drawing the template and bsrep_1.
      - Magic's extraction gives n-well only an area capacitance (120 aF/um2) and no sidewall,
        so the VBP island's junction is under-counted in the netlist that the benches
        simulate.
-     - The VBP island holds only MPC and MPD. The eq. 2 comparison adds the sidewall from
-       the capacitor study to Cp.
-     - Pending: ``plan:bench:bsrep_boost``, ``plan:model:nwell_sidewall``.
+     - The VBP island holds only MPC and MPD. The layout generator writes the drawn
+       perimeter of every island, and each bsrep bench hangs the kit's n-well junction
+       (sky130_fd_pr__model__parasitic__diode_pd2nw) of that perimeter on VA and VBP.
+     - every bsrep bench. signoff's own re-simulations still miss it:
+       ``plan:model:nwell_sidewall`` (a ``tool:`` row).
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -203,3 +209,60 @@ would show it.
        but every X of the chain stays within 0.1% of VDD of its rail.
      - row bsrep1_held_level (bench bsrep_held, extracted chain of three, both corners, 0.5 V
        and 0.35 V, at most 10% of VDD).
+
+Findings of the benches after extraction
+----------------------------------------
+
+These came from running the bsrep_1 benches on the extracted netlist, with the island
+sidewalls added, at both corners and at 0.5 V and 0.35 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 20
+     - high
+     - Eq. 2 in its charge-balance form, with CB and Cp taken from the extracted netlist over
+       the actual swing, misses the simulated boost by 14.9 to 23.4% of the boost past the rail.
+       While A moves, MND and MPD conduct together and the joined node gains or loses 1.5 to
+       6.4 fC, which no capacitance accounts for. The G levels themselves still pass.
+     - Open. A re-sizing study on the extracted layout (doc/bsrep_sizing.rst) found no sizing
+       that holds every row. The locked bound stands.
+     - row bsrep1_eq2, pending ``ursa_sc:spec:bsrep1_eq2``; figures bsrep1_charge_upper and
+       bsrep1_charge_lower.
+   * - 21
+     - high
+     - With the precharge gates on VA (fault feedback_cut), MPC and MNC leak at
+       \|Vgs\| = s VDD, below threshold, so the boost drains over tens of cell delays, not a
+       few. Ten cell delays after the edge G still reads 1.39 to 1.65 VDD, above the 1.35 VDD bound.
+     - Open. The bound, the ten-delay point and the design are kept as they are.
+     - fault feedback_cut against row bsrep1_g_high, pending ``ursa_sc:faults:feedback_cut``.
+   * - 22
+     - high
+     - At ss, -40 C the falling output edge is -42.2% (0.5 V) and -27.4% (0.35 V) from the mean of both edges. X
+       falls only after VA rises through the one-finger MPI, which now also charges the
+       sidewall of the VA islands (264 um of edge). The schematic gave -23.8% and -13.6%.
+     - Open, with finding 20. The one sizing found that meets the skew fails finding 24.
+     - row bsrep1_skew, pending ``ursa_sc:spec:bsrep1_skew``.
+   * - 23
+     - medium
+     - eta after extraction is 0.57 to 0.61 on the lower side and 0.72 to 0.76 on the upper side,
+       below the plan's 0.75 on the lower side at every
+       condition. VBN carries about 44 fF besides CB2.
+     - Open, with finding 20. The G levels pass in spite of it.
+     - figures bsrep1_eta_upper and bsrep1_eta_lower, pending ``plan:rule:bsrep1_eta``.
+   * - 24
+     - high
+     - A sizing that meets the skew and eta after extraction (p20 of doc/bsrep_sizing.rst)
+       lifts G to 0.19 V with A held high at tt, 25 C, 0.35 V. X sags a few percent a stage
+       and the seventh stage of a chain flips (65.3% then 8.6% of VDD), while a chain of three
+       reads 9.7% and passed the held row as it stood.
+     - The held bench runs a chain of ten, as long as the paper's ten segments. p20 is not
+       adopted.
+     - row bsrep1_held_level (bench bsrep_held), the p20 levels as a case in
+       tests/test_bsrep_held.py.

@@ -19,7 +19,7 @@ means that every failing item is listed in signoff/pending with its reason.
 
 | command | what it does |
 |---|---|
-| `make` | installs what is missing into build/venv and builds the cell layouts, LEF and SITE LEF |
+| `make` | installs what is missing into build/venv and builds the cell layouts, LEF, SITE LEF and the island junction netlists that the bsrep benches include |
 | `make check` | runs the pytest suite and `signoff run signoff/ursa_sc.toml` on what was just built |
 | `make views` | copies the built LEF into lib/lef and template/ for committing |
 
