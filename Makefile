@@ -46,6 +46,11 @@ build/gds/bsrep_1.gds: cells/bsrep_1/bsrep.tcl $(LAYOUT_DEPS)
 	@mkdir -p build/gds build/lef build/log
 	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/bsrep.log 2>&1 || (cat build/log/bsrep.log; exit 1)
 
+# EXTRACTED NETLIST
+# The bench tests read the netlist that signoff simulates, which is never committed.
+build/extracted/bsrep_1.spice: build/gds/bsrep_1.gds cells/bsrep_1/bsrep_1.spice signoff/ursa_sc.toml
+	signoff extract signoff/ursa_sc.toml bsrep_1
+
 # COMMITTED VIEWS
 # Copies the LEF written from the layouts into lib/lef, to be committed.
 views: layouts $(SITE_LEF)
@@ -53,7 +58,7 @@ views: layouts $(SITE_LEF)
 	cp $(SITE_LEF) template/ursa_sc_site.lef
 
 # CHECKS
-test: venv
+test: venv build/extracted/bsrep_1.spice
 	$(VENV)/bin/pytest -q tests
 
 signoff: all

@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "bsrep_diode.py"
 DECK = ROOT / "benches" / "bsrep_diode.sp"
 CASES = ROOT / "tests" / "cases" / "bsrep_diode"
+# made by make test from the drawn layout
+EXTRACTED = ROOT / "build" / "extracted" / "bsrep_1.spice"
+FIXTURES = ROOT / "tests" / "fixtures" / "bsrep_diode"
 DIODE_MODELS = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
 
 specification = importlib.util.spec_from_file_location("bsrep_diode", SCRIPT)
@@ -60,11 +63,11 @@ def pdk_root():
 
 
 def run_deck(temperature="25.0"):
-    text = (CASES / "run.sp").read_text().replace("$PDK_ROOT", pdk_root())
+    text = (FIXTURES / "run.sp").read_text().replace("$PDK_ROOT", pdk_root())
     return text.replace(".temp 25.0", f".temp {temperature}")
 
 
-def run(folder, cells=CASES / "cells.spice", process="tt", temperature="25"):
+def run(folder, cells=EXTRACTED, process="tt", temperature="25"):
     if cells is not None:
         shutil.copy(cells, folder / "cells.spice")
     if not (folder / "run.sp").exists():
@@ -130,7 +133,7 @@ def test_seven_alternating_bits_fail(tmp_path):
 # JUNCTIONS ON VBN
 
 def test_junctions_of_the_extracted_cell():
-    area, perimeter, count = bsrep_diode.junction((CASES / "cells.spice").read_text())
+    area, perimeter, count = bsrep_diode.junction(EXTRACTED.read_text())
     assert count == 7
     assert area == pytest.approx(6 * 0.182 + 0.3705)
     assert perimeter == pytest.approx(6 * 1.58 + 3.17)
@@ -176,7 +179,7 @@ def test_hand_check_of_the_diode_current(tmp_path):
     """The post script's ngspice run of sky130_fd_pr__diode_pw2nd_05v5 at tt, 25 C and 0.3 V forward,
     with the drawn area and perimeter of VBN, against the hand formula from the kit's model card.
     Leaving out the temperature scaling from tref = 30 C alone would miss by a factor of 1.8."""
-    area, perimeter, _ = bsrep_diode.junction((CASES / "cells.spice").read_text())
+    area, perimeter, _ = bsrep_diode.junction(EXTRACTED.read_text())
     models = bsrep_diode.model_lines(run_deck(), "tt")
     simulated = bsrep_diode.diode_current(tmp_path, models, 25.0, -0.3, area, perimeter)
     expected = hand_current(card(), 25.0, 0.3, area, perimeter)

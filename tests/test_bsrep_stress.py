@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "bsrep_stress.py"
 DECK = ROOT / "benches" / "bsrep_stress.sp"
 CASES = ROOT / "tests" / "cases" / "bsrep_stress"
+# made by make test from the drawn layout
+EXTRACTED = ROOT / "build" / "extracted" / "bsrep_1.spice"
 LIMITS = ROOT / "signoff" / "ursa_sc.limits.toml"
 
 specification = importlib.util.spec_from_file_location("bsrep_stress", SCRIPT)
@@ -103,7 +105,7 @@ def test_case_just_past_the_row_limit(tmp_path):
 
 
 def test_extracted_netlist_covered_by_the_deck():
-    found = bsrep_stress.devices((CASES / "cells.spice").read_text())
+    found = bsrep_stress.devices(EXTRACTED.read_text())
     assert len(found) == 97
     written = re.search(r"(?m)^wrdata\s+bsrep_stress\.txt\s+(.*)$", DECK.read_text()).group(1).lower().split()
     nets = {net for _, _, nets in found for net in nets.values()}
