@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from spice_files import BenchError, subcircuit
+
 WAVES = "bsrep_diode.txt"
 INPUT = "v(a0)"
 NODE = "v(xdut.vbn)"
@@ -18,10 +20,6 @@ SKIPPED_BITS = 2
 ALTERNATING_BITS = 8
 RUN_BITS = 64
 BIT_TOLERANCE = 0.01
-
-
-class BenchError(Exception):
-    pass
 
 
 # WAVEFORMS
@@ -115,29 +113,6 @@ def most_negative(time, values, start):
 
 
 # NETLIST
-
-def subcircuit(text, name):
-    """Element lines of one subcircuit, with continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    body = None
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            body = []
-        elif body is not None and keyword.startswith(".ends"):
-            return body
-        elif body is not None and not keyword.startswith("*"):
-            body.append(line)
-    raise BenchError(f"no complete subcircuit {name}")
-
 
 def parameters(words, where):
     values = {}

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from spice_files import BenchError, crossings, read_paired_waves, supply
+
 WAVES = "isi.txt"
 UNIT_INTERVAL = "ui.txt"
 COLUMNS = ("vpwr", "a0", "a", "x")
@@ -15,43 +17,7 @@ RUNS = (4, 16, 64)
 BIT_TOLERANCE = 0.02
 
 
-class BenchError(Exception):
-    pass
-
-
 # WAVEFORMS
-
-def read_waves(path, names):
-    """Time and named columns of an ngspice wrdata file, which pairs every vector with its own time column."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    time = []
-    columns = {name: [] for name in names}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} columns, expected {2 * len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}:{number}: non-finite value")
-        times = values[0::2]
-        if max(times) - min(times) > 1e-9 * max(abs(times[0]), 1e-30):
-            raise BenchError(f"{path}:{number}: the time columns disagree")
-        if time and times[0] < time[-1]:
-            raise BenchError(f"{path}:{number}: time runs backwards")
-        time.append(times[0])
-        for name, value in zip(names, values[1::2]):
-            columns[name].append(value)
-    if len(time) < 2:
-        raise BenchError(f"{path} holds no waveform")
-    return time, columns
-
 
 def read_unit_interval(path):
     path = Path(path)
@@ -65,26 +31,6 @@ def read_unit_interval(path):
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"{path} does not hold a line 'ui = <positive seconds>'")
     return value
-
-
-def supply(columns):
-    levels = columns["vpwr"]
-    vdd = levels[0]
-    if vdd <= 0 or max(levels) - min(levels) > 1e-3 * vdd:
-        raise BenchError(f"vpwr is not a constant positive supply ({min(levels):g} to {max(levels):g} V)")
-    return vdd
-
-
-def crossings(time, values, level):
-    """Times and directions (+1 rising, -1 falling) at which a waveform crosses a level."""
-    found = []
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if (before > level) != (after > level):
-            fraction = (level - before) / (after - before)
-            moment = time[index - 1] + fraction * (time[index] - time[index - 1])
-            found.append((moment, 1 if after > before else -1))
-    return found
 
 
 # PATTERN
@@ -217,7 +163,7 @@ def main():
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     ui = read_unit_interval(Path(folder) / UNIT_INTERVAL)
-    time, columns = read_waves(Path(folder) / WAVES, COLUMNS)
+    time, columns = read_paired_waves(Path(folder) / WAVES, COLUMNS)
     figures = analyse(time, columns, ui)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from spice_files import BenchError, subcircuit
+
 WAVES = "bsrep_stress.txt"
 CELL = "bsrep_1"
 INSTANCE = "xdut"
@@ -13,10 +15,6 @@ GROUND = "vgnd"
 # Ports of the DUT and the top-level nodes they connect to in the deck
 PORTS = {"a": "a", "x": "x", "vpwr": "vpwr", GROUND: "0"}
 TERMINALS = ("drain", "gate", "source", "body")
-
-
-class BenchError(Exception):
-    pass
 
 
 # WAVEFORMS
@@ -61,29 +59,6 @@ def column(net):
 
 
 # NETLIST
-
-def subcircuit(text, name):
-    """Element lines of one subcircuit, with continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    body = None
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-            body = []
-        elif body is not None and keyword.startswith(".ends"):
-            return body
-        elif body is not None and not keyword.startswith("*"):
-            body.append(line)
-    raise BenchError(f"no complete subcircuit {name}")
-
 
 def devices(text, cell=CELL):
     """Name, model and drain, gate, source and body nets of every MOS device of a cell."""

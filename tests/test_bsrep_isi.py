@@ -95,7 +95,7 @@ def write(folder, delays=None, drop_a=(), drop_x=(), extra_x=(), edges=None, ui_
 
 def analyse(folder):
     ui = bsrep_isi.read_unit_interval(folder / "ui.txt")
-    time, columns = bsrep_isi.read_waves(folder / "isi.txt", bsrep_isi.COLUMNS)
+    time, columns = bsrep_isi.read_paired_waves(folder / "isi.txt", bsrep_isi.COLUMNS)
     return bsrep_isi.analyse(time, columns, ui)
 
 

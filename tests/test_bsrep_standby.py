@@ -70,7 +70,7 @@ def write(path, low=None, high=None):
 
 
 def analyse(path):
-    time, columns = bsrep_standby.read_waves(path, bsrep_standby.COLUMNS)
+    time, columns = bsrep_standby.read_paired_waves(path, bsrep_standby.COLUMNS)
     return bsrep_standby.analyse(time, columns)
 
 
