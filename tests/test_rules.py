@@ -540,8 +540,7 @@ def test_tcl_round_trip(tmp_path):
 
 def test_tcl_sources_in_tclsh(tmp_path):
     tclsh = shutil.which("tclsh")
-    if tclsh is None:
-        pytest.skip("tclsh is not installed")
+    assert tclsh is not None, "tclsh is not on the path; .ci/run installs it"
     out = tmp_path / "rules.tcl"
     assert rules.main(["tcl", str(REAL), str(out)]) == 0
     script = tmp_path / "dump.tcl"
