@@ -4,16 +4,16 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK ?= sky130A
 
-CELLS := tap_1 fill_1 fill_2 bsrep_1
+CELLS := tap_1 fill_1 fill_2 bsrep_1 bsrep_4 rep_inv_4
 GDS := $(CELLS:%=build/gds/%.gds)
 RULES_TCL := build/template/rules.tcl
 SITE_LEF := build/template/ursa_sc_site.lef
 LAYOUT_DEPS := layout/ursa.tcl layout/run.tcl $(RULES_TCL)
 
-.PHONY: all venv layouts views check test signoff clean
+.PHONY: all venv layouts segments merged views check test signoff clean
 .DELETE_ON_ERROR:
 
-all: venv $(SITE_LEF) layouts
+all: venv $(SITE_LEF) layouts segments merged
 
 # DEPENDENCIES
 venv: $(VENV)/.installed
@@ -42,14 +42,58 @@ build/gds/fill_1.gds build/gds/fill_2.gds &: cells/fill_1/fill.tcl $(LAYOUT_DEPS
 	@mkdir -p build/gds build/lef build/log
 	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/fill.log 2>&1 || (cat build/log/fill.log; exit 1)
 
-build/gds/bsrep_1.gds: cells/bsrep_1/bsrep.tcl $(LAYOUT_DEPS)
+build/gds/rep_inv_4.gds: cells/rep_inv_4/rep_inv_4.tcl $(LAYOUT_DEPS)
 	@mkdir -p build/gds build/lef build/log
-	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/bsrep.log 2>&1 || (cat build/log/bsrep.log; exit 1)
+	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/rep_inv_4.log 2>&1 || (cat build/log/rep_inv_4.log; exit 1)
 
-# EXTRACTED NETLIST
-# The bench tests read the netlist that signoff simulates, which is never committed.
+build/gds/bsrep_1.gds: cells/bsrep_1/bsrep_1.tcl layout/bsrep.tcl $(LAYOUT_DEPS)
+	@mkdir -p build/gds build/lef build/log
+	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/bsrep_1.log 2>&1 || (cat build/log/bsrep_1.log; exit 1)
+
+build/gds/bsrep_4.gds: cells/bsrep_4/bsrep_4.tcl layout/bsrep.tcl $(LAYOUT_DEPS)
+	@mkdir -p build/gds build/lef build/log
+	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/bsrep_4.log 2>&1 || (cat build/log/bsrep_4.log; exit 1)
+
+
+# MERGED FINGERS
+# bsrep_1, bsrep_4 and rep_inv_4 are signed off on their fingers merged into devices with m.
+# While a cell names its own netlist, signoff extract copies that one, so the empty -D values
+# give Magic's netlist back to the merge. The bench tests read Magic's netlist of bsrep_1.
+MAGIC_NETLISTS := -D bsrep1_netlist= -D bsrep4_netlist= -D rep_inv4_netlist=
+MERGED := build/extracted/bsrep_1_merged.spice build/extracted/bsrep_4_merged.spice \
+	build/extracted/rep_inv_4_merged.spice
+
+merged: $(MERGED)
+
 build/extracted/bsrep_1.spice: build/gds/bsrep_1.gds cells/bsrep_1/bsrep_1.spice signoff/ursa_sc.toml
-	signoff extract signoff/ursa_sc.toml bsrep_1
+	signoff extract $(MAGIC_NETLISTS) signoff/ursa_sc.toml bsrep_1
+
+build/extracted/bsrep_4.spice: build/gds/bsrep_4.gds cells/bsrep_4/bsrep_4.spice signoff/ursa_sc.toml
+	signoff extract $(MAGIC_NETLISTS) signoff/ursa_sc.toml bsrep_4
+
+build/extracted/rep_inv_4.spice: build/gds/rep_inv_4.gds cells/rep_inv_4/rep_inv_4.spice signoff/ursa_sc.toml
+	signoff extract $(MAGIC_NETLISTS) signoff/ursa_sc.toml rep_inv_4
+
+build/extracted/%_merged.spice: build/extracted/%.spice benches/merge_fingers.py
+	$(PYTHON) benches/merge_fingers.py $< $@
+
+# KIT REFERENCE
+# rep_compare and its tests include the kit's inv_4 as signoff extracts it from the kit layout.
+KIT_INV4 := build/extracted/sky130_fd_sc_hd__inv_4.spice
+$(KIT_INV4): signoff/ursa_sc.toml
+	signoff extract signoff/ursa_sc.toml sky130_fd_sc_hd__inv_4
+
+test signoff: $(KIT_INV4)
+
+# SHIELDED SEGMENTS
+SEGMENTS := build/segment/segment_500um.spice build/segment/segment_1000um.spice
+
+segments: $(SEGMENTS)
+
+$(SEGMENTS) &: benches/segment.tcl benches/segment_model.py benches/spice_files.py layout/run.tcl
+	@mkdir -p build/segment build/log
+	GENERATOR=benches/segment.tcl $(MAGIC) layout/run.tcl > build/log/segment.log 2>&1 || (cat build/log/segment.log; exit 1)
+	$(PYTHON) benches/segment_model.py $(SEGMENTS:.spice=.ext)
 
 # COMMITTED VIEWS
 # Copies the LEF written from the layouts into lib/lef, to be committed.
@@ -58,7 +102,7 @@ views: layouts $(SITE_LEF)
 	cp $(SITE_LEF) template/ursa_sc_site.lef
 
 # CHECKS
-test: venv build/extracted/bsrep_1.spice
+test: venv build/extracted/bsrep_1.spice segments
 	$(VENV)/bin/pytest -q tests
 
 signoff: all
@@ -67,4 +111,4 @@ signoff: all
 check: all test signoff
 
 clean:
-	rm -rf build/gds build/lef build/log build/template build/signoff build/extracted
+	rm -rf build/gds build/lef build/log build/template build/signoff build/extracted build/segment

@@ -5,10 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-DUT = "bsrep_1"
-PORTS = {"A": "v(a)", "X": "v(x)", "VPWR": "v(vpwr)", "VGND": None}
-SOURCE = "v(a0)"
-INNER = {"va": "v(xdut.va)", "vbp": "v(xdut.vbp)", "vbn": "v(xdut.vbn)", "g": "v(xdut.g)"}
+# Figure prefix, cell and waveform file of each half of the deck
+HALVES = (("bsrep1", "bsrep_1", "boost_bsrep1.txt"), ("bsrep4", "bsrep_4", "boost_bsrep4.txt"))
+
+# Waveform columns, which the deck names alike for both halves
+PORTS = {"A": "a", "X": "x", "VPWR": "vpwr", "VGND": None}
+SOURCE = "source"
+INNER = {"va": "va", "vbp": "vbp", "vbn": "vbn", "g": "g"}
 PLATE = "va"
 
 # Bits of the deck's source: ten alternating, 64 zeros, 64 ones and a last zero
@@ -101,7 +104,7 @@ def crossing(wave, name, level, direction, start, stop):
 
 
 # NETLIST
-def read_netlist(path, cell=DUT):
+def read_netlist(path, cell):
     """Elements of one subcircuit as (name, nets, model, parameters)."""
     path = Path(path)
     if not path.is_file():
@@ -318,8 +321,8 @@ def edge_analysis(wave, bits, ui, vdd, bit):
         raise BoostError(f"bit {bit} is no edge of the pattern")
     direction = 1 if bits[bit] == "1" else -1
     start = bit * ui
-    a_cross = crossing(wave, "v(a)", vdd / 2, direction, start, start + ui)
-    x_cross = crossing(wave, "v(x)", vdd / 2, direction, start, start + ui)
+    a_cross = crossing(wave, "a", vdd / 2, direction, start, start + ui)
+    x_cross = crossing(wave, "x", vdd / 2, direction, start, start + ui)
     return dict(start=start, a=a_cross, delay=x_cross - a_cross, direction=direction)
 
 
@@ -345,19 +348,30 @@ def worst_error(sides):
 
 def analyse(folder):
     folder = Path(folder)
-    wave = read_wave(folder / "wave.txt")
-    for column in list(INNER.values()) + [probe for probe in PORTS.values() if probe] + [SOURCE]:
-        if column not in wave:
-            raise BoostError(f"wave.txt lacks {column}")
     deck = folder / "run.sp"
     if not deck.is_file():
         raise BoostError(f"{deck}: no deck")
     deck_text = deck.read_text()
-    bits = BITS
     header = deck_text.split(".include cells.spice")[0]
     if header == deck_text:
         raise BoostError("run.sp does not include cells.spice")
-    vdd = wave["v(vpwr)"][0]
+    figures = {}
+    for prefix, cell, waves in HALVES:
+        try:
+            half = analyse_half(folder, header, deck, cell, waves, prefix)
+        except BoostError as error:
+            raise BoostError(f"{cell}: {error}") from None
+        figures.update({f"{prefix}_{name}": value for name, value in half.items()})
+    return figures
+
+
+def analyse_half(folder, header, deck, cell, waves, prefix):
+    wave = read_wave(folder / waves)
+    for column in list(INNER.values()) + [probe for probe in PORTS.values() if probe] + [SOURCE]:
+        if column not in wave:
+            raise BoostError(f"{waves} lacks {column}")
+    bits = BITS
+    vdd = wave["vpwr"][0]
     ui = bit_time(wave, bits, vdd)
     check_source(wave, bits, ui, vdd)
     if len(bits) * ui > wave["time"][-1] * (1 + 1e-6):
@@ -368,8 +382,8 @@ def analyse(folder):
     delay = (rise["delay"] + fall["delay"]) / 2
     check_probe_fits((rise, fall), delay, ui)
 
-    ports, elements = read_netlist(folder / "cells.spice")
-    elements += well_elements(deck)
+    ports, elements = read_netlist(folder / "cells.spice", cell)
+    elements += well_elements(deck, cell)
     drives = {}
     for net, probe in list(PORTS.items()) + list(INNER.items()):
         drives[net] = (None, None) if probe is None else (wave["time"], wave[probe])
@@ -382,8 +396,8 @@ def analyse(folder):
         probe_time = edge["a"] + PROBE_DELAYS * delay
         window = (edge["start"], probe_time)
         replay, meters = replay_deck(header, elements, joined, drives, window,
-                                     f"{side} edge replay of the extracted {DUT}")
-        output = run_ngspice(replay, folder, f"replay_{side}")
+                                     f"{side} edge replay of the extracted {cell}")
+        output = run_ngspice(replay, folder, f"replay_{prefix}_{side}")
         charge = charges(output, meters)
         start = {net: value_at(wave, INNER[net], window[0]) for net in joined | {PLATE}}
         end = {net: value_at(wave, INNER[net], window[1]) for net in joined | {PLATE}}
@@ -418,13 +432,13 @@ def analyse(folder):
             f"{side}_charge_lost_fc": lost * 1e15,
         })
 
-    figures["g_high_vdd"] = value_at(wave, "v(xdut.g)", fall["a"] + PROBE_DELAYS * delay) / vdd
-    figures["g_depth_vdd"] = -value_at(wave, "v(xdut.g)", rise["a"] + PROBE_DELAYS * delay) / vdd
+    figures["g_high_vdd"] = value_at(wave, "g", fall["a"] + PROBE_DELAYS * delay) / vdd
+    figures["g_depth_vdd"] = -value_at(wave, "g", rise["a"] + PROBE_DELAYS * delay) / vdd
     high, low = steady_levels(sides["upper"], sides["lower"], vdd)
     figures["g_high_balance_vdd"] = high / vdd
     figures["g_depth_balance_vdd"] = -low / vdd
     figures.update(held_levels(wave, bits, ui, vdd))
-    figures["bsrep1_eq2_error_pct"] = worst_error(sides)
+    figures["eq2_error_pct"] = worst_error(sides)
     return figures
 
 
@@ -436,7 +450,7 @@ def held_levels(wave, bits, ui, vdd):
         index = bits.find(run)
         if index < 0:
             raise BoostError(f"the pattern has no run of 64 {level}s")
-        figures[name] = value_at(wave, "v(xdut.g)", (index + 64) * ui) / vdd
+        figures[name] = value_at(wave, "g", (index + 64) * ui) / vdd
     return figures
 
 
@@ -451,13 +465,13 @@ def bit_time(wave, bits, vdd):
     return (times[-1] - times[0]) / (rising[-1] - rising[0])
 
 
-def well_elements(deck):
+def well_elements(deck, cell):
     """Sidewall junctions that the deck hangs on the DUT's nets, as elements of its nets.
     signoff writes the included subcircuit into run.sp itself."""
-    ports, elements = read_netlist(deck, f"{DUT}_wells")
+    ports, elements = read_netlist(deck, f"{cell}_wells")
     nets = {"VGND": "VGND", "VA": "va", "VBP": "vbp"}
     if ports != list(nets):
-        raise BoostError(f"{deck}: {DUT}_wells has ports {ports}, expected {list(nets)}")
+        raise BoostError(f"{deck}: {cell}_wells has ports {ports}, expected {list(nets)}")
     return [(name, [nets[net] for net in element_nets], model, parameters)
             for name, element_nets, model, parameters in elements]
 

@@ -8,13 +8,12 @@ from pathlib import Path
 
 from spice_files import BenchError, subcircuit
 
-WAVES = "bsrep_diode.txt"
-INPUT = "v(a0)"
-NODE = "v(xdut.vbn)"
-CELL = "bsrep_1"
+# Figure prefix, cell and waveform file of each half of the deck
+HALVES = (("bsrep1", "bsrep_1", "diode_bsrep1.txt"), ("bsrep4", "bsrep_4", "diode_bsrep4.txt"))
+INPUT = "source"
+NODE = "vbn"
 NET = "vbn"
 DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
-JUNCTION_DECK = "bsrep_diode_junction.sp"
 
 SKIPPED_BITS = 2
 ALTERNATING_BITS = 8
@@ -125,7 +124,7 @@ def parameters(words, where):
     return values
 
 
-def devices(text, cell=CELL):
+def devices(text, cell):
     """Name, model, nodes and parameters of every MOS device of a cell."""
     found = []
     for line in subcircuit(text, cell):
@@ -145,7 +144,7 @@ def devices(text, cell=CELL):
     return found
 
 
-def junction(text, cell=CELL, net=NET):
+def junction(text, cell, net=NET):
     """Drawn area (um2) and perimeter (um) of every nfet source and drain on a net."""
     area = perimeter = 0.0
     count = 0
@@ -218,10 +217,10 @@ def diode_deck(models, temperature, voltage, area, perimeter):
     ]) + "\n"
 
 
-def diode_current(folder, models, temperature, voltage, area, perimeter):
+def diode_current(folder, models, temperature, voltage, area, perimeter, stem="diode_junction"):
     """Current (A) into the cathode source of the kit diode, from p-substrate at 0 V to the cathode."""
     folder = Path(folder)
-    deck = folder / JUNCTION_DECK
+    deck = folder / f"{stem}.sp"
     deck.write_text(diode_deck(models, temperature, voltage, area, perimeter))
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
@@ -261,31 +260,43 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def half(folder, models, temperature, text, cell, waves):
+    """Most negative VBN of one cell, its time, and the kit diode's current there."""
+    waves = read_waves(folder / waves, (INPUT, NODE))
+    time = waves["time"]
+    edges = transitions(time, waves[INPUT])
+    ui = check_pattern(edges)
+    voltage, moment = most_negative(time, waves[NODE], edges[SKIPPED_BITS])
+    area, perimeter, count = junction(text, cell)
+    current = diode_current(folder, models, temperature, voltage, area, perimeter, f"diode_junction_{cell}")
+    print(f"# {cell}: VBN is least {1e6 * moment:.4g} us into its run ({(moment - edges[0]) / ui:.2f} UI "
+          f"after the first bit starts), from {count} nfet junctions")
+    return {"vbn_min_v": voltage, "vbn_junction_area_um2": area, "vbn_junction_perimeter_um": perimeter,
+            "diode_current_fa": 1e15 * current}
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     process = environment("SIGNOFF_PROCESS")
     temperature = float(environment("SIGNOFF_TEMP"))
 
-    waves = read_waves(folder / WAVES, (INPUT, NODE))
-    time = waves["time"]
-    edges = transitions(time, waves[INPUT])
-    ui = check_pattern(edges)
-    voltage, moment = most_negative(time, waves[NODE], edges[SKIPPED_BITS])
-
-    area, perimeter, count = junction(read(folder / "cells.spice"))
-
     run_text = read(folder / "run.sp")
     used = run_temperature(run_text)
     if abs(used - temperature) > 0.01:
         raise BenchError(f"run.sp runs at {used:g} C, SIGNOFF_TEMP is {temperature:g} C")
-    current = diode_current(folder, model_lines(run_text, process), temperature, voltage, area, perimeter)
+    models = model_lines(run_text, process)
+    text = read(folder / "cells.spice")
 
-    print(f"# VBN is least {1e6 * moment:.4g} us into the run ({(moment - edges[0]) / ui:.2f} UI after "
-          f"the first bit starts), from {count} nfet junctions")
-    print(f"bsrep1_vbn_min_v = {voltage:.6g}")
-    print(f"vbn_junction_area_um2 = {area:.6g}")
-    print(f"vbn_junction_perimeter_um = {perimeter:.6g}")
-    print(f"bsrep1_diode_current_fa = {1e15 * current:.6g}")
+    # Every half is measured before anything is printed, so a missing half leaves no figure.
+    figures = {}
+    for prefix, cell, waves in HALVES:
+        try:
+            found = half(folder, models, temperature, text, cell, waves)
+        except BenchError as error:
+            raise BenchError(f"{cell}: {error}") from None
+        figures.update({f"{prefix}_{name}": value for name, value in found.items()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

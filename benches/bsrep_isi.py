@@ -7,8 +7,10 @@ from pathlib import Path
 
 from spice_files import BenchError, crossings, read_paired_waves, supply
 
-WAVES = "isi.txt"
-UNIT_INTERVAL = "ui.txt"
+# Figure prefix, cell, waveform and bit time files of each half of the deck, whose columns come
+# in the same order
+HALVES = (("bsrep1", "bsrep_1", "isi_bsrep1.txt", "ui_bsrep1.txt"),
+          ("bsrep4", "bsrep_4", "isi_bsrep4.txt", "ui_bsrep4.txt"))
 COLUMNS = ("vpwr", "a0", "a", "x")
 RUNS = (4, 16, 64)
 
@@ -162,13 +164,22 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
-    ui = read_unit_interval(Path(folder) / UNIT_INTERVAL)
-    time, columns = read_paired_waves(Path(folder) / WAVES, COLUMNS)
-    figures = analyse(time, columns, ui)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if "isi_spread_ui" not in figures:
-        print("bsrep_isi: fewer than two edges reach X, so there is no spread", file=sys.stderr)
+
+    # Both halves are read before anything is printed, so a missing half leaves no figure.
+    results = []
+    for prefix, cell, waves, unit_interval in HALVES:
+        try:
+            ui = read_unit_interval(Path(folder) / unit_interval)
+            time, columns = read_paired_waves(Path(folder) / waves, COLUMNS)
+            results.append((prefix, cell, analyse(time, columns, ui)))
+        except BenchError as error:
+            raise BenchError(f"{cell}: {error}") from None
+
+    for prefix, cell, figures in results:
+        for name, value in figures.items():
+            print(f"{prefix}_{name} = {value:.6g}")
+        if "isi_spread_ui" not in figures:
+            print(f"bsrep_isi: {cell}: fewer than two edges reach X, so there is no spread", file=sys.stderr)
     return 0
 
 

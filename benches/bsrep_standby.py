@@ -6,7 +6,8 @@ from pathlib import Path
 
 from spice_files import BenchError, crossings, read_paired_waves, supply
 
-WAVES = "standby.txt"
+# Figure prefix, cell and waveform file of each half of the deck, whose columns come in the same order
+HALVES = (("bsrep1", "bsrep_1", "standby_bsrep1.txt"), ("bsrep4", "bsrep_4", "standby_bsrep4.txt"))
 COLUMNS = ("vpwr", "a_low", "x_low", "a_high", "x_high")
 LEVELS = ("low", "high")
 SECOND_EDGE_LIMIT = 1.5
@@ -102,7 +103,7 @@ def analyse(time, columns):
 
     if len(ratios) == len(LEVELS):
         figures["second_edge_ratio_worst"] = max(ratios.values())
-    figures["bsrep1_second_edge_ok"] = int(not failures)
+    figures["second_edge_ok"] = int(not failures)
     return figures, failures
 
 
@@ -110,12 +111,22 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
-    time, columns = read_paired_waves(Path(folder) / WAVES, COLUMNS)
-    figures, failures = analyse(time, columns)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for failure in failures:
-        print(f"bsrep_standby: {failure}", file=sys.stderr)
+
+    # Both halves are read before anything is printed, so a missing half leaves no figure.
+    results = []
+    for prefix, cell, waves in HALVES:
+        try:
+            time, columns = read_paired_waves(Path(folder) / waves, COLUMNS)
+            figures, failures = analyse(time, columns)
+        except BenchError as error:
+            raise BenchError(f"{cell}: {error}") from None
+        results.append((prefix, cell, figures, failures))
+
+    for prefix, cell, figures, failures in results:
+        for name, value in figures.items():
+            print(f"{prefix}_{name} = {value:.6g}")
+        for failure in failures:
+            print(f"bsrep_standby: {cell}: {failure}", file=sys.stderr)
     return 0
 
 

@@ -7,14 +7,14 @@ from pathlib import Path
 
 from spice_files import BenchError, subcircuit
 
-WAVES = "bsrep_stress.txt"
-CELL = "bsrep_1"
-INSTANCE = "xdut"
 GROUND = "vgnd"
-
-# Ports of the DUT and the top-level nodes they connect to in the deck
-PORTS = {"a": "a", "x": "x", "vpwr": "vpwr", GROUND: "0"}
 TERMINALS = ("drain", "gate", "source", "body")
+
+# Figure prefix, cell, waveform file, instance of the DUT and the top-level nodes of its ports
+HALVES = (
+    ("bsrep1", "bsrep_1", "stress_bsrep1.txt", "xdut1", {"a": "a1", "x": "x1", "vpwr": "vpwr", GROUND: "0"}),
+    ("bsrep4", "bsrep_4", "stress_bsrep4.txt", "xdut4", {"a": "a4", "x": "x4", "vpwr": "vpwr", GROUND: "0"}),
+)
 
 
 # WAVEFORMS
@@ -52,15 +52,15 @@ def read_waves(path):
     return columns
 
 
-def column(net):
+def column(net, instance, ports):
     """Waveform column of a net of the DUT, or None for ground."""
-    node = PORTS.get(net, f"{INSTANCE}.{net}")
+    node = ports.get(net, f"{instance}.{net}")
     return None if node == "0" else f"v({node})"
 
 
 # NETLIST
 
-def devices(text, cell=CELL):
+def devices(text, cell):
     """Name, model and drain, gate, source and body nets of every MOS device of a cell."""
     found = []
     for line in subcircuit(text, cell):
@@ -93,12 +93,12 @@ def largest_difference(time, first, second):
     return worst, moment
 
 
-def worst_oxide(waves, found):
+def worst_oxide(waves, found, instance, ports):
     """Largest gate-to-terminal voltage over all devices, its time, and every device terminal that sees it."""
     time = waves["time"]
 
     def trace(name, net):
-        key = column(net)
+        key = column(net, instance, ports)
         if key is None:
             return None
         if key not in waves:
@@ -121,6 +121,13 @@ def worst_oxide(waves, found):
     return voltage, moment, pair[0], pair[1], places[pair]
 
 
+def worst_of(halves):
+    """Prefix of the half with the largest oxide voltage."""
+    if not halves:
+        raise BenchError("no cell to compare")
+    return max(halves, key=lambda prefix: halves[prefix][0])
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -129,14 +136,26 @@ def main():
     netlist = folder / "cells.spice"
     if not netlist.is_file():
         raise BenchError(f"{netlist} is missing")
-    found = devices(netlist.read_text(errors="replace"))
-    waves = read_waves(folder / WAVES)
+    text = netlist.read_text(errors="replace")
 
-    voltage, moment, gate, other, places = worst_oxide(waves, found)
-    shown = ", ".join(places[:6]) + (f" and {len(places) - 6} more" if len(places) > 6 else "")
-    print(f"# largest oxide voltage between nets {gate} and {other}, {1e6 * moment:.5g} us into the run: {shown}")
-    print(f"# {len(found)} devices checked")
-    print(f"max_oxide_v = {voltage:.6g}")
+    # Both halves are read before anything is printed, so a missing half leaves no figure.
+    halves = {}
+    for prefix, cell, waves, instance, ports in HALVES:
+        try:
+            found = devices(text, cell)
+            voltage, moment, gate, other, places = worst_oxide(read_waves(folder / waves), found, instance, ports)
+        except BenchError as error:
+            raise BenchError(f"{cell}: {error}") from None
+        halves[prefix] = (voltage, moment, gate, other, places, cell, len(found))
+
+    for prefix, (voltage, moment, gate, other, places, cell, count) in halves.items():
+        shown = ", ".join(places[:6]) + (f" and {len(places) - 6} more" if len(places) > 6 else "")
+        print(f"# {cell}: largest oxide voltage between nets {gate} and {other}, {1e6 * moment:.5g} us into "
+              f"its run: {shown}")
+        print(f"# {cell}: {count} devices checked")
+    for prefix, values in halves.items():
+        print(f"{prefix}_max_oxide_v = {values[0]:.6g}")
+    print(f"max_oxide_v = {halves[worst_of(halves)][0]:.6g}")
     return 0
 
 

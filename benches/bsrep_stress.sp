@@ -1,41 +1,75 @@
-bsrep_1 voltages across the gate oxides over a boosting pattern, after extraction
-* A second bsrep_1 drives A, and each island of both cells carries the sidewall junction that the
-* extraction leaves out. The pattern is eight alternating bits, 16 ones, 16 zeros and two
-* alternating bits. The figure comes from benches/bsrep_stress.py, which reads the waveform
+bsrep_1 and bsrep_4 voltages across the gate oxides over a boosting pattern, after extraction
+* bsrep_1 drives 30 fF. bsrep_4 drives a 500 um segment into the next bsrep_4, whose X drives a
+* segment too. A cell of the same kind drives A of each DUT, bsrep_4 through a segment, and each
+* island of every cell carries the sidewall junction that the extraction leaves out. The pattern
+* is eight alternating bits, 16 ones, 16 zeros and two alternating bits. The two halves run one
+* after the other. The figure comes from benches/bsrep_stress.py, which reads the waveforms
 * written here.
 
 .include $ROOT/build/gds/bsrep_1_wells.spice
-.param ui=2m
+.include $ROOT/build/gds/bsrep_4_wells.spice
+.include $ROOT/build/segment/segment_500um.spice
+* on1 and on4 pick the half that runs, and the idle half's inputs stay at their first level. The
+* idle half is still simulated: an .if block would drop it, but any .if in the deck stops ngspice
+* from ordering the kit's parameters (Undefined parameter [rrdl]).
+.param ui=2m on1=1 on4=0
 .param edge=1n
 
 Vpwr vpwr 0 {vdd}
-Vin a0 0 pwl(0 0
-+ {1*ui} 0 {1*ui+edge} {vdd} {2*ui} {vdd} {2*ui+edge} 0
-+ {3*ui} 0 {3*ui+edge} {vdd} {4*ui} {vdd} {4*ui+edge} 0
-+ {5*ui} 0 {5*ui+edge} {vdd} {6*ui} {vdd} {6*ui+edge} 0
-+ {7*ui} 0 {7*ui+edge} {vdd} {8*ui} {vdd} {8*ui+edge} 0
-+ {9*ui} 0 {9*ui+edge} {vdd} {25*ui} {vdd} {25*ui+edge} 0
-+ {41*ui} 0 {41*ui+edge} {vdd} {42*ui} {vdd} {42*ui+edge} 0)
-Xdrv a0 0 vpwr a bsrep_1
-Cdrv a 0 30f
-Xdut a 0 vpwr x bsrep_1
-Cload x 0 30f
-Xdrv_wells 0 xdrv.va xdrv.vbp bsrep_1_wells
-Xdut_wells 0 xdut.va xdut.vbp bsrep_1_wells
+
+* BSREP_1 INTO 30 FF
+Vin1 s1 0 pwl(0 0
++ {1*ui} 0 {1*ui+edge} {vdd*on1} {2*ui} {vdd*on1} {2*ui+edge} 0
++ {3*ui} 0 {3*ui+edge} {vdd*on1} {4*ui} {vdd*on1} {4*ui+edge} 0
++ {5*ui} 0 {5*ui+edge} {vdd*on1} {6*ui} {vdd*on1} {6*ui+edge} 0
++ {7*ui} 0 {7*ui+edge} {vdd*on1} {8*ui} {vdd*on1} {8*ui+edge} 0
++ {9*ui} 0 {9*ui+edge} {vdd*on1} {25*ui} {vdd*on1} {25*ui+edge} 0
++ {41*ui} 0 {41*ui+edge} {vdd*on1} {42*ui} {vdd*on1} {42*ui+edge} 0)
+Xdrv1 s1 0 vpwr a1 bsrep_1
+Cdrv1 a1 0 30f
+Xdut1 a1 0 vpwr x1 bsrep_1
+Cload1 x1 0 30f
+Xdrv1_wells 0 xdrv1.va xdrv1.vbp bsrep_1_wells
+Xdut1_wells 0 xdut1.va xdut1.vbp bsrep_1_wells
+
+* BSREP_4 INTO ITS SEGMENT
+Vin4 s4 0 pwl(0 0
++ {1*ui} 0 {1*ui+edge} {vdd*on4} {2*ui} {vdd*on4} {2*ui+edge} 0
++ {3*ui} 0 {3*ui+edge} {vdd*on4} {4*ui} {vdd*on4} {4*ui+edge} 0
++ {5*ui} 0 {5*ui+edge} {vdd*on4} {6*ui} {vdd*on4} {6*ui+edge} 0
++ {7*ui} 0 {7*ui+edge} {vdd*on4} {8*ui} {vdd*on4} {8*ui+edge} 0
++ {9*ui} 0 {9*ui+edge} {vdd*on4} {25*ui} {vdd*on4} {25*ui+edge} 0
++ {41*ui} 0 {41*ui+edge} {vdd*on4} {42*ui} {vdd*on4} {42*ui+edge} 0)
+Xdrv4 s4 0 vpwr d4 bsrep_4
+Xwire_in4 d4 a4 0 segment_500um
+Xdut4 a4 0 vpwr x4 bsrep_4
+Xwire_out4 x4 e4 0 segment_500um
+Xnext4 e4 0 vpwr n4 bsrep_4
+Xwire_next4 n4 f4 0 segment_500um
+Xdrv4_wells 0 xdrv4.va xdrv4.vbp bsrep_4_wells
+Xdut4_wells 0 xdut4.va xdut4.vbp bsrep_4_wells
+Xnext4_wells 0 xnext4.va xnext4.vbp bsrep_4_wells
 
 .control
 set num_threads=1
+set wr_singlescale
+set numdgt=12
+set wr_vecnames
 
-* CALIBRATION
+* BSREP_1 CALIBRATION
 * Alternating bits of 2 ms fit at least ten cell delays at every corner and supply, also with
 * CB1 at a quarter. The slower of the second rising and falling delays sets the bit time
 * to twenty of them.
+alterparam on1 = 1
+alterparam on4 = 0
+alterparam ui = 2m
+reset
 tran 1u 9m 0 1u
 let half = v(vpwr)[0] / 2
-meas tran cal_a_rise when v(a)=half rise=2
-meas tran cal_x_rise when v(x)=half rise=2
-meas tran cal_a_fall when v(a)=half fall=2
-meas tran cal_x_fall when v(x)=half fall=2
+meas tran cal_a_rise when v(a1)=half rise=2
+meas tran cal_x_rise when v(x1)=half rise=2
+meas tran cal_a_fall when v(a1)=half fall=2
+meas tran cal_x_fall when v(x1)=half fall=2
 let cal_rise = cal_x_rise - cal_a_rise
 let cal_fall = cal_x_fall - cal_a_fall
 let ui_new = 20 * cal_rise
@@ -50,14 +84,42 @@ set stop_value = $&stop
 alterparam ui = $ui_value
 reset
 
-* PATTERN
+* BSREP_1 PATTERN
 * VGND is node 0, so it has no column.
 tran $step_value $stop_value 0 $step_value
-set wr_singlescale
-set numdgt=12
-set wr_vecnames
-wrdata bsrep_stress.txt v(a) v(x) v(vpwr) v(xdut.va) v(xdut.vbp) v(xdut.vbn) v(xdut.g)
-let ui_ns = 1e9 * $ui_value
-print ui_ns
+wrdata stress_bsrep1.txt v(a1) v(x1) v(vpwr) v(xdut1.va) v(xdut1.vbp) v(xdut1.vbn) v(xdut1.g)
+let bsrep1_ui_ns = 1e9 * $ui_value
+print bsrep1_ui_ns
+
+* BSREP_4 CALIBRATION
+alterparam on4 = 1
+alterparam on1 = 0
+alterparam ui = 2m
+reset
+tran 1u 9m 0 1u
+let half = v(vpwr)[0] / 2
+meas tran cal_a_rise when v(a4)=half rise=2
+meas tran cal_x_rise when v(x4)=half rise=2
+meas tran cal_a_fall when v(a4)=half fall=2
+meas tran cal_x_fall when v(x4)=half fall=2
+let cal_rise = cal_x_rise - cal_a_rise
+let cal_fall = cal_x_fall - cal_a_fall
+let ui_new = 20 * cal_rise
+if cal_fall > cal_rise
+  let ui_new = 20 * cal_fall
+end
+let step = ui_new / 200
+let stop = 44 * ui_new
+set ui_value = $&ui_new
+set step_value = $&step
+set stop_value = $&stop
+alterparam ui = $ui_value
+reset
+
+* BSREP_4 PATTERN
+tran $step_value $stop_value 0 $step_value
+wrdata stress_bsrep4.txt v(a4) v(x4) v(vpwr) v(xdut4.va) v(xdut4.vbp) v(xdut4.vbn) v(xdut4.g)
+let bsrep4_ui_ns = 1e9 * $ui_value
+print bsrep4_ui_ns
 .endc
 .end

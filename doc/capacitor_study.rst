@@ -756,3 +756,295 @@ Limits of this study
 * Schematic decks that leave the S/D area of an n-channel device on VBN at
   zero see the BSIM4 1e-14 A junction described above, about 2 nA per device
   at ss, -40 C when VBN is 0.3 V below ground.
+
+Levers for bsrep_4
+------------------
+
+bsrep_4 needs about three times bsrep_1's bootstrap capacitance, and its
+islands set most of its length. The junction of the VA islands to the
+substrate loads VA by more than both capacitors. We measured three levers
+that might shorten the islands or lighten VA before the capacitor type is
+settled: one island for both capacitors, CB2 in the VPWR well, and finger
+capacitors in metal over the gate capacitors.
+
+The figures come from ``build/venv/bin/python benches/cap_levers.py``, run
+on commit 03613e9 with the files of this section added (26 s on one core).
+The script runs its deck (benches/cap_levers.sp) once per process corner,
+one corner after the other, and extracts the finger structures of
+benches/cap_levers_fingers.tcl in one batch Magic run. It uses the method of
+the density bench: transient charges against a 10x slower edge and against
+the AC capacitances integrated along the path, at 0.5 and 0.35 V and
+s = 0.4 and 0.6.
+
+Island geometry
+~~~~~~~~~~~~~~~
+
+The script computes island outlines from template/rules.toml and the
+finger and tap sizes of the island code. An island is the band from 0.635 to
+1.64 um (1.005 um tall), with 0.18 um of n-well enclosure at each end, a
+0.18 um well tap at both ends and between groups of at most ten fingers, and
+0.27 um of diffusion space on each side of a group. At L = 2 um a finger
+takes 2.28 um. The outline reproduces bsrep_1's drawn VA islands exactly
+(130.911 um2 and 264.54 um of edge). Per um of island a W = 0.64 um,
+L = 2 um capacitor holds 0.538 um2 of gate, or 1.07 fF/um at the sizing
+density of 1.99 fF/um2.
+
+VA island junction
+~~~~~~~~~~~~~~~~~~
+
+VA swings between 0 and VDD, so the island junction sees a reverse bias from
+0 to VDD. The kit's n-well diode gives, as charge over that swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - area (fF/um2)
+     - sidewall (fF/um)
+     - per um of island (fF/um)
+   * - tt, 25 C
+     - 0.50
+     - 0.076
+     - 0.533
+     - 1.14
+   * - tt, 25 C
+     - 0.35
+     - 0.080
+     - 0.544
+     - 1.17
+   * - ss, -40 C
+     - 0.50
+     - 0.079
+     - 0.579
+     - 1.24
+   * - ss, -40 C
+     - 0.35
+     - 0.082
+     - 0.590
+     - 1.26
+
+The last column is both long edges plus the bottom of a 1.005 um tall
+island. The sidewall thus puts more on VA per um of island (1.26 fF/um at
+ss, -40 C, 0.35 V) than the capacitor couples (1.07 fF/um).
+
+One island for both capacitors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Merging the two VA islands removes two end walls, one tap with its
+enclosures and, where the finger count allows, one group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fingers per capacitor
+     - two islands, width and edge (um)
+     - one island, width and edge (um)
+     - edge saved (um)
+     - VA junction saved (fF)
+     - cell length saved (um)
+   * - 27 (bsrep_1)
+     - 130.26, 264.54
+     - 129.72, 261.45
+     - 3.09
+     - 1.9 of 167.0
+     - 1.81
+   * - 81 (three times)
+     - 388.62, 781.26
+     - 387.07, 776.15
+     - 5.11
+     - 3.2 of 493.4
+     - 2.82
+
+The junction is taken at ss, -40 C, 0.35 V. The cell length saved includes
+the 1.27 um n-well space that bsrep_1's floorplan puts before the CB1 island.
+Both long edges run the whole island length, so merging saves about 1% of the
+VA junction and a few um of cell. It changes no boosted node, so eta is
+unchanged. The island code groups each capacitor on its own and puts no tap
+between two capacitors. A merged island therefore has to group the fingers of
+both together, or a run of 17 fingers would lie beyond the 15 um tap reach.
+
+CB2 in the VPWR well
+~~~~~~~~~~~~~~~~~~~~
+
+Here CB2 is a pfet_01v8_lvt with its gate on VBN, source and drain on VA and
+body on VPWR, in the p-channel band of the VPWR well (2.38 to 2.90 um, so
+W = 0.52 um). Its p+ junctions into the well are those of a finger in a strip
+(AS = AD = 0.0728 um2, PS = PD = 0.8 um). The deck holds the island form
+(W = 0.64 um) beside it. Large-signal, precharge to boosted, in fF per um2 of
+gate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD (V)
+     - s
+     - island form, coupling
+     - VPWR well, coupling
+     - VPWR well, VBN to body
+     - VPWR well, added VA load
+   * - tt, 25 C
+     - 0.50
+     - 0.4 / 0.6
+     - 2.65 / 2.92
+     - 0.80 / 1.00
+     - 1.47 / 1.39
+     - 0.64 / 0.70
+   * - tt, 25 C
+     - 0.35
+     - 0.4 / 0.6
+     - 2.16 / 2.21
+     - 0.29 / 0.34
+     - 1.68 / 1.65
+     - 0.47 / 0.49
+   * - ss, -40 C
+     - 0.50
+     - 0.4 / 0.6
+     - 2.02 / 1.99
+     - 0.05 / 0.06
+     - 1.77 / 1.74
+     - 0.38 / 0.38
+   * - ss, -40 C
+     - 0.35
+     - 0.4 / 0.6
+     - 2.08 / 2.05
+     - 0.03 / 0.03
+     - 1.90 / 1.88
+     - 0.38 / 0.38
+
+In the boosted state the source and drain sit at ground and the body at VDD.
+The reverse body bias keeps the channel weak, and at ss, -40 C it does not
+form at all, so the gate's charge goes to the well instead. At ss, -40 C, 0.35 V the capacitor alone bounds
+eta at 0.03/(0.03 + 1.90) = 0.015. Per um of cell length (0.456 um2 of gate
+per um) it adds 0.013 fF of coupling, 0.87 fF from VBN to VPWR and 0.17 fF on
+VA. The island form reproduces the sizing density of 1.99 fF/um2. This form
+cannot hold eta at any length, which matches finding 6 of the architecture
+review.
+
+Finger capacitors
+~~~~~~~~~~~~~~~~~
+
+Interdigitated combs of two nets were drawn at minimum width and space (li1
+0.17 and 0.17 um, met1 and met2 0.14 and 0.14 um) over field and over a poly
+plate, which stands for the gate below. The stacked case puts met2 fingers
+over met1 fingers of the other net. Every case is drawn with 10 and 20 finger
+pairs and 5 and 10 um long fingers. The mixed difference of the four keeps
+only the part that grows with both, so the spines, the finger ends and the
+outer fingers drop out. Figures are in fF per um2 of comb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - comb
+     - coupling
+     - each plate to substrate
+     - each plate to poly below
+   * - li1
+     - 0.242
+     - 0.019
+     - 0.054
+   * - met1
+     - 0.402
+     - 0.014
+     - 0.025
+   * - met2
+     - 0.405
+     - 0.010
+     - 0.013
+   * - met1 and met2 stacked
+     - 0.874
+     - 0.019
+     - 0.031
+
+Over the poly plate each plate keeps at most 0.0014 fF/um2 to the substrate.
+Magic's extraction has no process corner and no bias dependence, so these
+figures hold for both corners and supplies. For met1 and met2 the nominal
+extraction style, which signoff also uses, gives the least sidewall coupling
+of the tech file's variants at minimum space (met2 0.406 against up to
+0.513 fF/um2), so it is the low end for CB.
+
+Over the islands li1 carries the S/D stripes and gate drops, and met1 carries
+VA and the boosted node on tracks 1 and 2, with X, the gate contacts, G and A
+above them. met2 is free, since the cell draws none. A met2 comb over the
+island band adds 0.41 fF per um of cell length (38% of the gate capacitor's
+1.07 fF/um), and one over the full cell height adds up to 1.35 fF/um, less
+its spines. Over the CB2 island the comb carries VA and VBN, and what lies
+below is VA (S/D stripes, track 1) or VBN (gate poly, track 2). Its
+capacitance to the layers below is therefore further coupling or lies within
+one net. Over field each plate gets 2.4% of the coupling to the substrate.
+The boosted plate therefore gains CB with almost no Cp, and eta rises. The
+comb over the CB1 island carries VA and VBP, because a VBN finger over VBP's
+gates would couple the two boosted nodes. At equal CB the capacitor length
+scales by 1.07/(1.07 + 0.41) = 0.72 with the comb over the island band and
+by about 0.44 over the full height, and the VA junction shrinks with it.
+
+The comb closes met2 over the capacitor part of the cell to the router, and
+it needs gaps at the A and X pins. Wherever a VBN or VBP finger crosses X, G,
+A or a rail on met1, it adds about 0.005 to 0.008 fF per um of cell length
+and crossed wire (met2 to met1 overlap of 0.134 fF/um2 over a quarter of the
+comb). Unlike the island sidewall, signoff's extraction sees these
+capacitors, so the eq. 2 bench measures them on the drawn cell.
+
+Summary and recommendation
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Per um of cell length, worst case, against the gate capacitor in a VA island
+(1.07 fF/um of coupling and 1.26 fF/um of junction on VA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - CB gained
+     - load removed or added
+     - eta
+     - shortens bsrep_4 at equal eta
+   * - one island
+     - none
+     - 3.2 fF off VA once (three times bsrep_1's fingers), nothing per um
+     - unchanged
+     - by 2.8 um
+   * - CB2 in the VPWR well
+     - 0.013 fF/um
+     - 0.87 fF/um on VBN, 0.17 fF/um on VA, frees CB2's island
+     - bounded at 0.015
+     - no
+   * - met2 comb, island band
+     - 0.41 fF/um
+     - 0.010 fF/um from each plate to substrate
+     - rises
+     - yes, capacitor length x 0.72
+   * - met2 comb, full height
+     - up to 1.35 fF/um
+     - up to 0.033 fF/um from each plate to substrate
+     - rises
+     - yes, down to x 0.44
+
+We recommend keeping CB1 and CB2 as pfet_01v8_lvt gate capacitors in VA
+islands and drawing a met2 comb over them, over as much of the cell height as
+the floorplan leaves free of X, G and A. CB2 stays out of the VPWR well. A
+single island is worth drawing only when it suits the floorplan. No bsrep_4
+with a comb was drawn or simulated for this study, so the length it reaches
+at eta of 0.75 is still to be found by the sizing.
+
+Checks of the levers:
+
+* Island outline against bsrep_1's drawn VA islands, to 0.1%.
+* VA junction against the closed form of a graded junction, q = cj0 pb
+  ((1 + V/pb)^(1 - m) - 1)/(1 - m), with cj0 and pb scaled to the corner's
+  temperature as the simulator does, to 3%. They agree to 0.01%.
+* Both CB2 forms: each terminal charge against the 10x slower edge (3%) and
+  against the path integral of the AC capacitances (5%), and the terminal
+  charges summing to zero.
+* Finger coupling against Magic's sidewall rule, cap/(space + offset) for
+  every gap of the comb (met1: 44/(0.14 + 0.25) aF/um per gap, one gap per
+  0.28 um, 0.403 fF/um2), to 10%. They agree to 0.3%.
+* Each plate's capacitance to what lies below against its area part (area
+  capacitance times the share of the comb it covers), to 20%. The extraction
+  is 5 to 14% higher, which is the fringe that the neighbouring fingers leave.
+
+What was not run: Magic's coupling rules were not compared with a field
+solver, and the kit gives no process corner for them. The CB2 forms are
+schematic devices, without extracted wiring. None of the levers was drawn in
+a cell.

@@ -266,3 +266,132 @@ sidewalls added, at both corners and at 0.5 V and 0.35 V.
        adopted.
      - row bsrep1_held_level (bench bsrep_held), the p20 levels as a case in
        tests/test_bsrep_held.py.
+
+Findings of the review of the bsrep_4 change
+--------------------------------------------
+
+After bsrep_1 landed, the plan was changed to size bsrep_4 for its real load, and that change
+went through a review of its own. Its five findings are carried here, each with the run that now covers
+it. Figures of bsrep_4 are for point p34 of doc/bsrep4_sizing.rst, the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 25
+     - high
+     - A cap of 200 um and eta of at least 0.75 leave no room for four times the drive. A x4
+       driver with x1.5 capacitors gave a lower-side eta of 0.63 to 0.65 and G only -0.20 VDD.
+     - bsrep_4 has four times bsrep_1's output devices and the shortest sizing that holds
+       every rule is taken. The sweep of 35 points found p34 at 522.24 um (1088 sites). Over
+       400 um, it rules out 500 um segments for link4, because staggering needs two repeater
+       lengths in a segment.
+     - drc, abutment, lvs, pex, lef, original and logic of bsrep_4 (signoff); rows
+       bsrep4_held_level, bsrep4_g_high, bsrep4_g_depth, bsrep4_skew, bsrep4_isi_spread and
+       bsrep4_isi_lost (bsrep benches into 500 um); p34 into 1 mm in doc/bsrep4_sizing.rst;
+       pending ``plan:bench:bsrep4_segment_1mm``.
+   * - 26
+     - high
+     - About 160 fF of n-well junction on bsrep_1's VA islands is in neither the schematic nor
+       the extraction. With it the stage delay at ss, -40 C, 0.35 V rose from 11.1 to 18.3 us.
+     - The generator writes the drawn perimeter of every island (bsrep_4: 793 um of VA and
+       25 um of VBP edge) and every bench instance of a bsrep cell carries the kit's junction
+       model of it. The levers were measured first: the met2 finger capacitor over the islands
+       was adopted (CB2 at ss, -40 C, 0.5 V rose from 331 to 549 fF between p04 and p05), one
+       island for both capacitors saves under 3 um, and CB2 in the VPWR well cannot hold eta.
+     - every bsrep bench and rep_compare; doc/capacitor_study.rst (Levers for bsrep_4);
+       without the junctions the upper eta of p34 rises by 0.02 and the delay falls by 23 to
+       35% (doc/bsrep4_sizing.rst); ``plan:model:nwell_sidewall`` (a ``tool:`` row).
+   * - 27
+     - medium
+     - Least energy-delay product at ss, -40 C, 0.35 V drives the sizing to half of bsrep_1,
+       where skew binds, because the next input and VA scale with the cell.
+     - The drive is fixed by the cell's name and the shortest cell that holds every rule is
+       taken. The energy-delay product is reported.
+     - rep_compare figures ``*_edp_fj_ns`` at both segment lengths.
+   * - 28
+     - high
+     - The reference inverter was undefined. With bsrep_1's own input devices an lvt inverter
+       is 1.2 to 2.3 times slower than bsrep_1, a balanced one 2.5 to 6 times faster.
+     - The references are lvt inverters of the input capacitance of bsrep_1 and bsrep_4 whose
+       p:n gives the least worst skew over both corners and supplies into the same segment
+       (benches/rep_balance.py writes benches/rep_balanced.spice). Each comparison names its
+       reference.
+     - rep_compare: figures of rep_bal_1 and rep_bal_4 and the stretch rows
+       bsrep4_*_ratio_bal4.
+   * - 29
+     - medium
+     - bsrep_1 into a 500 um segment is +46.5% skewed at tt, 0.5 V, so a skew row without a
+       stated load fails a correct cell.
+     - Each skew row states its load: bsrep_1 into 30 fF, bsrep_4 into a 500 um segment and the
+       next bsrep_4.
+     - rows bsrep1_skew and bsrep4_skew; the pending row of bsrep1_skew names its load.
+
+Findings of the bsrep_4 step
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 30
+     - high
+     - The netlist that ``signoff extract`` writes for bsrep_4 holds 333 finger devices and
+       rep_inv_4's 775. One bsrep_4 skew run took 15 to 30 minutes and a boost run 45, so the
+       benches ran past signoff's 30-minute limit.
+     - bsrep_1, bsrep_4 and rep_inv_4 are signed off on their extraction with identical
+       fingers merged into one device with m (benches/merge_fingers.py, ``make merged``,
+       ``extracted`` in the configuration). Fingers whose perimeter is shorter than their
+       width (shared diffusion) merge only among themselves, because the model drops such a
+       perimeter, and averaging them with others moved an inverter output by 0.59 mV.
+     - tests/test_merge_fingers.py (an ngspice run of merged against unmerged within 1e-6);
+       skew at tt, 0.35 V into 1 mm and boost at tt and ss, 0.5 V on the full extraction
+       agree with the merged netlist to every printed digit (doc/bsrep4_sizing.rst); lvs of
+       the merged netlists (signoff).
+   * - 31
+     - medium
+     - A deck that holds both bsrep cells carries the idle one in every time step. A deck
+       cannot drop it with ``.if``, because any ``.if`` makes ngspice stop on the kit's model
+       files (undefined parameter rrdl).
+     - Both cells stay in each bsrep deck, simulated one after the other with the idle
+       input held low, and the merged netlists keep the idle half cheap. rep_compare runs
+       one ngspice process for each chain from a command bench.
+     - the bench times in the closing note of this step; ``plan:budget:signoff_two_core``.
+   * - 32
+     - medium
+     - rep_inv_4 balanced for the least worst chain skew takes 7 p fingers against 768 n
+       fingers. A share of 64 p fingers is six times faster at tt, 0.5 V, but its skew reaches
+       -30% at tt, 0.35 V.
+     - The rule is kept, because it is the rule of the balanced references, and the datasheet
+       states it beside every rep_inv_4 figure.
+     - benches/rep_inv_share.py; rep_compare figures of rep_inv_4.
+   * - 33
+     - medium
+     - bsrep leakage has more than one DC solution. An operating point taken after a transient
+       gave 93.5 nA at ss, -40 C, 0.5 V for bsrep_4 with A low, a fresh one 0.25 pA, because the
+       loops through G, VBP and VBN hold their state.
+     - rep_compare solves the leakage at the start of each deck, from a fresh operating point.
+     - rep_compare figures ``*_leak_low_pa`` and ``*_leak_high_pa``.
+   * - 34
+     - low
+     - The drawn 500 um segment extracts at 109.5 fF, under the 120 to 130 fF that the plan
+       quotes. It lies over bare substrate, and the model is nominal, at one temperature.
+     - The link4 extraction, with the rows beneath, decides the figure.
+     - doc/segment.rst, tests/test_segment.py; ``plan:model:segment_rc``.
+   * - 35
+     - low
+     - bsrep_4 is drawn by the procedures that the fault feedback_cut patches, so the fault
+       broke bsrep_4's lvs (its schematic keeps G on the precharge gates) and with it the
+       fault's build.
+     - The patch draws the cut only when it draws bsrep_1.
+     - fault feedback_cut (its build, ``make layouts merged``, extracts both cells).

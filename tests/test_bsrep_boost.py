@@ -136,7 +136,7 @@ def ramp(t0, t1, v0, v1, points=200):
 
 def test_replay_separates_stored_and_conducted_charge(tmp_path):
     netlist = write(tmp_path / "cells.spice", NETLIST)
-    ports, elements = boost.read_netlist(netlist)
+    ports, elements = boost.read_netlist(netlist, "bsrep_1")
     assert ports == ["A", "VGND", "VPWR", "X"]
     drives = {"VGND": (None, None), "va": ramp(0, 1e-6, 0.0, 0.5), "vbp": ramp(0, 1e-6, 0.5, 0.8),
               "g": ramp(0, 1e-6, -0.2, 0.8)}
@@ -156,7 +156,7 @@ def test_replay_separates_stored_and_conducted_charge(tmp_path):
 
 
 def test_replay_needs_every_net(tmp_path):
-    ports, elements = boost.read_netlist(write(tmp_path / "cells.spice", NETLIST))
+    ports, elements = boost.read_netlist(write(tmp_path / "cells.spice", NETLIST), "bsrep_1")
     drives = {"VGND": (None, None), "va": ramp(0, 1e-6, 0, 0.5), "vbp": ramp(0, 1e-6, 0.5, 0.8)}
     with pytest.raises(boost.BoostError, match="net g"):
         boost.replay_deck("* no models", elements, {"vbp", "g"}, drives, (0, 1e-6), "replay test")
@@ -181,23 +181,23 @@ def test_missing_charge_in_the_output_fails():
 # NETLIST
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(boost.BoostError, match="no netlist"):
-        boost.read_netlist(tmp_path / "cells.spice")
+        boost.read_netlist(tmp_path / "cells.spice", "bsrep_1")
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
     with pytest.raises(boost.BoostError, match="no subcircuit bsrep_1"):
-        boost.read_netlist(write(tmp_path / "cells.spice", ".subckt other a b\nC1 a b 1f\n.ends\n"))
+        boost.read_netlist(write(tmp_path / "cells.spice", ".subckt other a b\nC1 a b 1f\n.ends\n"), "bsrep_1")
 
 
 def test_unknown_element_fails(tmp_path):
     text = ".subckt bsrep_1 A VGND VPWR X\nL1 A X 1n\n.ends\n"
     with pytest.raises(boost.BoostError, match="not handled"):
-        boost.read_netlist(write(tmp_path / "cells.spice", text))
+        boost.read_netlist(write(tmp_path / "cells.spice", text), "bsrep_1")
 
 
 def test_continuation_lines_are_joined(tmp_path):
     text = ".subckt bsrep_1 A VGND VPWR X\nX1 va vbp va va\n+ sky130_fd_pr__pfet_01v8_lvt w=0.64 l=2\n.ends\n"
-    ports, elements = boost.read_netlist(write(tmp_path / "cells.spice", text))
+    ports, elements = boost.read_netlist(write(tmp_path / "cells.spice", text), "bsrep_1")
     assert elements == [("X1", ["va", "vbp", "va", "va"], "sky130_fd_pr__pfet_01v8_lvt", ["w=0.64", "l=2"])]
 
 
@@ -248,7 +248,7 @@ def source_wave(ui, shift=0.0):
             values += [values[-1], level]
     times.append(len(boost.BITS) * ui)
     values.append(values[-1])
-    return {"time": times, "v(a0)": values}
+    return {"time": times, "source": values}
 
 
 def test_bit_time_and_source_check():
@@ -279,7 +279,7 @@ def test_probe_just_inside_and_just_past_the_bit():
 def test_held_levels_read_the_end_of_each_run():
     ui = 1e-6
     times = [0.0, 74 * ui, 138 * ui, 139 * ui]
-    wave = {"time": times, "v(xdut.g)": [0.75, 0.75, -0.2, -0.2]}
+    wave = {"time": times, "g": [0.75, 0.75, -0.2, -0.2]}
     levels = boost.held_levels(wave, boost.BITS, ui, 0.5)
     assert levels["g_after_64_zeros_vdd"] == pytest.approx(1.5)
     assert levels["g_after_64_ones_vdd"] == pytest.approx(-0.4)
@@ -293,7 +293,46 @@ def test_main_without_signoff_dir_fails(monkeypatch):
 def test_main_on_an_empty_folder_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert boost.main() == 1
-    assert "no waveform file" in capsys.readouterr().err
+    assert "no deck" in capsys.readouterr().err
+
+
+# HALVES
+def fake_half(folder, header, deck, cell, waves, prefix):
+    boost.read_wave(folder / waves)
+    return {"eq2_error_pct": 1.0 if cell == "bsrep_1" else 2.0}
+
+
+WAVE = "time source\n0 0\n1 0\n2 0\n"
+
+
+def test_both_halves_are_reported_under_their_prefixes(tmp_path, monkeypatch):
+    monkeypatch.setattr(boost, "analyse_half", fake_half)
+    write(tmp_path / "run.sp", "title\n.include cells.spice\n")
+    write(tmp_path / "boost_bsrep1.txt", WAVE)
+    write(tmp_path / "boost_bsrep4.txt", WAVE)
+    assert boost.analyse(tmp_path) == {"bsrep1_eq2_error_pct": 1.0, "bsrep4_eq2_error_pct": 2.0}
+
+
+@pytest.mark.parametrize("present, missing", [("bsrep1", "bsrep_4"), ("bsrep4", "bsrep_1")])
+def test_a_missing_half_fails(tmp_path, monkeypatch, present, missing):
+    monkeypatch.setattr(boost, "analyse_half", fake_half)
+    write(tmp_path / "run.sp", "title\n.include cells.spice\n")
+    write(tmp_path / f"boost_{present}.txt", WAVE)
+    with pytest.raises(boost.BoostError, match=f"{missing}: .*no waveform"):
+        boost.analyse(tmp_path)
+
+
+def test_wells_of_each_cell_are_read_by_name(tmp_path):
+    deck = write(tmp_path / "run.sp", ".subckt bsrep_1_wells VGND VA VBP\nC1 VA VGND 1f\n.ends\n"
+                 ".subckt bsrep_4_wells VGND VA VBP\nC4 VBP VGND 4f\n.ends\n")
+    assert boost.well_elements(deck, "bsrep_1") == [("C1", ["va", "VGND"], "1f", [])]
+    assert boost.well_elements(deck, "bsrep_4") == [("C4", ["vbp", "VGND"], "4f", [])]
+
+
+def test_wells_with_other_ports_fail(tmp_path):
+    deck = write(tmp_path / "run.sp", ".subckt bsrep_4_wells VGND VA VBN\nC4 VBN VGND 4f\n.ends\n")
+    with pytest.raises(boost.BoostError, match="ports"):
+        boost.well_elements(deck, "bsrep_4")
 
 
 def test_replay_drops_points_at_the_window_ends():

@@ -16,6 +16,10 @@ CASES = ROOT / "tests" / "cases" / "bsrep_diode"
 # made by make test from the drawn layout
 EXTRACTED = ROOT / "build" / "extracted" / "bsrep_1.spice"
 FIXTURES = ROOT / "tests" / "fixtures" / "bsrep_diode"
+BSREP_4 = CASES / "bsrep_4.spice"
+# junctions on VBN of the bsrep_4 case: 4 x 0.25 + 0.4 um2 and 4 x 2.2 + 3.0 um
+BSREP_4_AREA = 1.4
+BSREP_4_PERIMETER = 11.8
 DIODE_MODELS = "sky130A/libs.tech/combined/continuous/models_diodes.spice"
 
 specification = importlib.util.spec_from_file_location("bsrep_diode", SCRIPT)
@@ -41,7 +45,7 @@ def write_waves(path, dips, pattern=PATTERN, stop=STOP):
     """Ideal input switching at the given bit starts, and VBN at HELD apart from the dips {time: volts}."""
     times = {index * UI / 2 for index in range(2 * stop + 1)} | set(dips)
     times |= {bit * UI for bit in pattern} | {bit * UI + EDGE for bit in pattern}
-    lines = ["time v(a0) v(xdut.vbn)"]
+    lines = ["time source vbn"]
     for time in sorted(times):
         switched = sum(1 for bit in pattern if time >= bit * UI + EDGE)
         lines.append(f"{time:.10e} {VDD if switched % 2 else 0.0:.10e} {dips.get(time, HELD):.10e}")
@@ -67,9 +71,10 @@ def run_deck(temperature="25.0"):
     return text.replace(".temp 25.0", f".temp {temperature}")
 
 
-def run(folder, cells=EXTRACTED, process="tt", temperature="25"):
+def run(folder, cells=EXTRACTED, process="tt", temperature="25", second=BSREP_4):
     if cells is not None:
-        shutil.copy(cells, folder / "cells.spice")
+        text = Path(cells).read_text() + (Path(second).read_text() if second else "")
+        (folder / "cells.spice").write_text(text)
     if not (folder / "run.sp").exists():
         (folder / "run.sp").write_text(run_deck())
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_PROCESS=process, SIGNOFF_TEMP=temperature)
@@ -133,14 +138,14 @@ def test_seven_alternating_bits_fail(tmp_path):
 # JUNCTIONS ON VBN
 
 def test_junctions_of_the_extracted_cell():
-    area, perimeter, count = bsrep_diode.junction(EXTRACTED.read_text())
+    area, perimeter, count = bsrep_diode.junction(EXTRACTED.read_text(), "bsrep_1")
     assert count == 7
     assert area == pytest.approx(6 * 0.182 + 0.3705)
     assert perimeter == pytest.approx(6 * 1.58 + 3.17)
 
 
 def test_junctions_over_continuation_lines_and_multiplier():
-    area, perimeter, count = bsrep_diode.junction((CASES / "continued.spice").read_text())
+    area, perimeter, count = bsrep_diode.junction((CASES / "continued.spice").read_text(), "bsrep_1")
     assert (count, area, perimeter) == (2, pytest.approx(0.2 + 2 * 0.3), pytest.approx(1.6 + 2 * 2.0))
 
 
@@ -179,7 +184,7 @@ def test_hand_check_of_the_diode_current(tmp_path):
     """The post script's ngspice run of sky130_fd_pr__diode_pw2nd_05v5 at tt, 25 C and 0.3 V forward,
     with the drawn area and perimeter of VBN, against the hand formula from the kit's model card.
     Leaving out the temperature scaling from tref = 30 C alone would miss by a factor of 1.8."""
-    area, perimeter, _ = bsrep_diode.junction(EXTRACTED.read_text())
+    area, perimeter, _ = bsrep_diode.junction(EXTRACTED.read_text(), "bsrep_1")
     models = bsrep_diode.model_lines(run_deck(), "tt")
     simulated = bsrep_diode.diode_current(tmp_path, models, 25.0, -0.3, area, perimeter)
     expected = hand_current(card(), 25.0, 0.3, area, perimeter)
@@ -210,40 +215,74 @@ def test_run_deck_without_cells_fails():
 
 # WHOLE SCRIPT
 
+def both(folder, first=None, second=None):
+    """Waveforms of both halves, with dips {time: volts} on VBN of each."""
+    write_waves(folder / "diode_bsrep1.txt", first or {})
+    write_waves(folder / "diode_bsrep4.txt", second or {})
+
+
 def test_figures_of_a_run_folder(tmp_path):
-    write_waves(tmp_path / "bsrep_diode.txt", {5.3 * UI: -0.3})
+    both(tmp_path, {5.3 * UI: -0.3}, {80.3 * UI: -0.25})
     values = figures(run(tmp_path))
     assert values["bsrep1_vbn_min_v"] == pytest.approx(-0.3)
-    assert values["vbn_junction_area_um2"] == pytest.approx(1.4625)
-    assert values["vbn_junction_perimeter_um"] == pytest.approx(12.65)
+    assert values["bsrep1_vbn_junction_area_um2"] == pytest.approx(1.4625)
+    assert values["bsrep1_vbn_junction_perimeter_um"] == pytest.approx(12.65)
     expected = hand_current(card(), 25.0, 0.3, 1.4625, 12.65)
     assert values["bsrep1_diode_current_fa"] == pytest.approx(1e15 * expected, rel=0.01)
+    assert values["bsrep4_vbn_min_v"] == pytest.approx(-0.25)
+    assert values["bsrep4_vbn_junction_area_um2"] == pytest.approx(BSREP_4_AREA)
+    assert values["bsrep4_vbn_junction_perimeter_um"] == pytest.approx(BSREP_4_PERIMETER)
+    expected = hand_current(card(), 25.0, 0.25, BSREP_4_AREA, BSREP_4_PERIMETER)
+    assert values["bsrep4_diode_current_fa"] == pytest.approx(1e15 * expected, rel=0.01)
 
 
-def test_missing_waveform_fails(tmp_path):
+def test_each_half_keeps_its_own_minimum(tmp_path):
+    both(tmp_path, {5.3 * UI: -0.2}, {5.3 * UI: -0.4})
+    values = figures(run(tmp_path))
+    assert (values["bsrep1_vbn_min_v"], values["bsrep4_vbn_min_v"]) == pytest.approx((-0.2, -0.4))
+    both(tmp_path, {5.3 * UI: -0.4}, {5.3 * UI: -0.2})
+    values = figures(run(tmp_path))
+    assert (values["bsrep1_vbn_min_v"], values["bsrep4_vbn_min_v"]) == pytest.approx((-0.4, -0.2))
+
+
+@pytest.mark.parametrize("missing, cell", [("diode_bsrep1.txt", "bsrep_1"), ("diode_bsrep4.txt", "bsrep_4")])
+def test_missing_waveform_fails(tmp_path, missing, cell):
+    both(tmp_path)
+    (tmp_path / missing).unlink()
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "bsrep_diode.txt is missing" in result.stderr
+    assert f"{cell}: " in result.stderr and f"{missing} is missing" in result.stderr
+    assert "vbn_min_v" not in result.stdout
+
+
+def test_missing_bsrep4_netlist_fails(tmp_path):
+    both(tmp_path)
+    result = run(tmp_path, second=None)
+    assert result.returncode != 0
+    assert "no complete subcircuit bsrep_4" in result.stderr
 
 
 @pytest.mark.parametrize("case, message", [("garbled.txt", "not a number"), ("short_row.txt", "2 columns, expected 3")])
-def test_garbled_waveform_fails(tmp_path, case, message):
-    shutil.copy(CASES / case, tmp_path / "bsrep_diode.txt")
+@pytest.mark.parametrize("half", ["diode_bsrep1.txt", "diode_bsrep4.txt"])
+def test_garbled_waveform_fails(tmp_path, case, message, half):
+    both(tmp_path)
+    shutil.copy(CASES / case, tmp_path / half)
     result = run(tmp_path)
     assert result.returncode != 0
     assert message in result.stderr
 
 
 def test_waveform_without_vbn_fails(tmp_path):
-    path = write_waves(tmp_path / "bsrep_diode.txt", {})
-    path.write_text(path.read_text().replace("v(xdut.vbn)", "v(xdut.vbp)", 1))
+    both(tmp_path)
+    path = tmp_path / "diode_bsrep4.txt"
+    path.write_text(path.read_text().replace("vbn", "vbp", 1))
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "no column v(xdut.vbn)" in result.stderr
+    assert "no column vbn" in result.stderr
 
 
 def test_missing_cells_fails(tmp_path):
-    write_waves(tmp_path / "bsrep_diode.txt", {})
+    both(tmp_path)
     result = run(tmp_path, cells=None)
     assert result.returncode != 0
     assert "cells.spice is missing" in result.stderr
@@ -252,14 +291,14 @@ def test_missing_cells_fails(tmp_path):
 @pytest.mark.parametrize("case, message", [("cells_no_vbn.spice", "no nfet source or drain of bsrep_1 lies on net vbn"),
                                            ("no_geometry.spice", "no as and ps")])
 def test_netlist_without_junction_on_vbn_fails(tmp_path, case, message):
-    write_waves(tmp_path / "bsrep_diode.txt", {})
+    both(tmp_path)
     result = run(tmp_path, cells=CASES / case)
     assert result.returncode != 0
     assert message in result.stderr
 
 
 def test_temperature_unlike_the_run_fails(tmp_path):
-    write_waves(tmp_path / "bsrep_diode.txt", {})
+    both(tmp_path)
     result = run(tmp_path, temperature="125")
     assert result.returncode != 0
     assert "run.sp runs at 25 C, SIGNOFF_TEMP is 125 C" in result.stderr

@@ -26,12 +26,18 @@ DELAY = {True: 0.10, False: 0.12}
 
 # PATTERN OF THE DECK
 
-def deck_edges():
-    """Bit index and new level of every source edge in the deck's PWL."""
+def deck_edges(cell="1"):
+    """Bit index and new level of every source edge in the PWL of one half of the deck."""
     text = DECK.read_text()
-    found = re.findall(r"\{(\d+)\*ui\+edge\}\s+(\{vdd\}|0)(?=[\s)])", text)
+    source = re.search(rf"(?ms)^Vin{cell} s{cell} 0 pwl\(.*?\)\s*$", text)
+    assert source, f"no source Vin{cell} in the deck"
+    found = re.findall(rf"\{{(\d+)\*ui\+edge\}}\s+(\{{vdd\*on{cell}\}}|0)(?=[\s)])", source.group(0))
     assert found, "no {k*ui+edge} points in the deck's PWL"
-    return [(int(bit), level == "{vdd}") for bit, level in found]
+    return [(int(bit), level != "0") for bit, level in found]
+
+
+def test_both_halves_carry_the_same_bits():
+    assert deck_edges("4") == deck_edges("1")
 
 
 def test_deck_pattern_holds_every_isolated_bit():
@@ -90,6 +96,15 @@ def write(folder, delays=None, drop_a=(), drop_x=(), extra_x=(), edges=None, ui_
     lines = [" ".join(f"{moment:.12e} {sample(points, moment):.12e}" for points in signals) for moment in times]
     (folder / "isi.txt").write_text("\n".join(lines) + "\n")
     (folder / "ui.txt").write_text(ui_text if ui_text is not None else f"ui = {UI:E}\n")
+    return folder
+
+
+def write_both(folder, first=None, second=None):
+    """Files of both halves of the deck, each written by write with the given keywords."""
+    for cell, options in (("bsrep1", first or {}), ("bsrep4", second or {})):
+        write(folder, **options)
+        (folder / "isi.txt").rename(folder / f"isi_{cell}.txt")
+        (folder / "ui.txt").rename(folder / f"ui_{cell}.txt")
     return folder
 
 
@@ -202,40 +217,63 @@ def test_unit_interval_that_does_not_fit_the_pattern_fails(tmp_path):
 # SCRIPT
 
 def test_script_prints_figures(tmp_path):
-    result = run(write(tmp_path, {31: 0.35, 104: 0.05}))
+    result = run(write_both(tmp_path, {"delays": {31: 0.35, 104: 0.05}}))
     assert result.returncode == 0, result.stderr
-    assert "isi_spread_ui = 0.3\n" in result.stdout
-    assert "lost_bits = 0\n" in result.stdout
+    assert "bsrep1_isi_spread_ui = 0.3\n" in result.stdout
+    assert "bsrep1_lost_bits = 0\n" in result.stdout
+    assert "bsrep4_isi_spread_ui = 0.02\n" in result.stdout
+    assert "bsrep4_lost_bits = 0\n" in result.stdout
+
+
+@pytest.mark.parametrize("first, second", [({31: 0.35, 104: 0.05}, {31: 0.4, 104: 0.05}),
+                                           ({31: 0.4, 104: 0.05}, {31: 0.35, 104: 0.05})])
+def test_each_half_keeps_its_own_spread_in_both_orders(tmp_path, first, second):
+    result = run(write_both(tmp_path, {"delays": first}, {"delays": second}))
+    assert result.returncode == 0, result.stderr
+    assert f"bsrep1_isi_spread_ui = {first[31] - 0.05:g}\n" in result.stdout
+    assert f"bsrep4_isi_spread_ui = {second[31] - 0.05:g}\n" in result.stdout
+
+
+def test_bsrep4_lost_bit_is_counted_on_its_own(tmp_path):
+    result = run(write_both(tmp_path, None, {"drop_x": (31, 32)}))
+    assert result.returncode == 0, result.stderr
+    assert "bsrep1_lost_bits = 0\n" in result.stdout
+    assert "bsrep4_lost_bits = 1\n" in result.stdout
 
 
 def test_script_without_any_output_edge_gives_no_spread(tmp_path):
-    result = run(write(tmp_path, drop_x=tuple(range(BITS))))
+    result = run(write_both(tmp_path, None, {"drop_x": tuple(range(BITS))}))
     assert result.returncode == 0, result.stderr
-    assert "isi_spread_ui" not in result.stdout
-    assert "lost_bits = " in result.stdout
-    assert "no spread" in result.stderr
+    assert "bsrep4_isi_spread_ui" not in result.stdout
+    assert "bsrep1_isi_spread_ui" in result.stdout
+    assert "bsrep4_lost_bits = " in result.stdout
+    assert "bsrep_4: fewer than two edges" in result.stderr
 
 
-def test_missing_waves_fail(tmp_path):
-    write(tmp_path)
-    (tmp_path / "isi.txt").unlink()
+@pytest.mark.parametrize("cell", ["bsrep1", "bsrep4"])
+def test_missing_waves_fail(tmp_path, cell):
+    write_both(tmp_path)
+    (tmp_path / f"isi_{cell}.txt").unlink()
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "isi.txt is missing" in result.stderr
+    assert f"isi_{cell}.txt is missing" in result.stderr
+    assert "lost_bits" not in result.stdout
 
 
-def test_missing_unit_interval_fails(tmp_path):
-    write(tmp_path)
-    (tmp_path / "ui.txt").unlink()
+@pytest.mark.parametrize("cell", ["bsrep1", "bsrep4"])
+def test_missing_unit_interval_fails(tmp_path, cell):
+    write_both(tmp_path)
+    (tmp_path / f"ui_{cell}.txt").unlink()
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "ui.txt is missing" in result.stderr
+    assert f"ui_{cell}.txt is missing" in result.stderr
 
 
 @pytest.mark.parametrize("case", ["ui_unexpanded.txt", "ui_negative.txt", "ui_empty.txt"])
-def test_garbled_unit_interval_fails(tmp_path, case):
-    write(tmp_path)
-    shutil.copy(CASES / case, tmp_path / "ui.txt")
+@pytest.mark.parametrize("cell", ["bsrep1", "bsrep4"])
+def test_garbled_unit_interval_fails(tmp_path, case, cell):
+    write_both(tmp_path)
+    shutil.copy(CASES / case, tmp_path / f"ui_{cell}.txt")
     result = run(tmp_path)
     assert result.returncode != 0
     assert "does not hold a line 'ui = <positive seconds>'" in result.stderr
@@ -248,9 +286,10 @@ def test_garbled_unit_interval_fails(tmp_path, case):
     ("time_backwards.txt", "time runs backwards"),
     ("no_source_edge.txt", "a0 has no edges"),
 ])
-def test_bad_waves_fail(tmp_path, case, message):
-    write(tmp_path)
-    shutil.copy(CASES / case, tmp_path / "isi.txt")
+@pytest.mark.parametrize("cell", ["bsrep1", "bsrep4"])
+def test_bad_waves_fail(tmp_path, case, message, cell):
+    write_both(tmp_path)
+    shutil.copy(CASES / case, tmp_path / f"isi_{cell}.txt")
     result = run(tmp_path)
     assert result.returncode != 0
     assert message in result.stderr

@@ -1,6 +1,3 @@
-source layout/ursa.tcl
-ursa::init build/template/rules.tcl
-
 namespace eval bsrep {}
 
 # ROW GEOMETRY
@@ -57,17 +54,21 @@ proc bsrep::gate_up {row index y {connect {}}} {
 # n fingers under p fingers, with one poly bar joining every gate at the gate row and a
 # contact on the bar past the last stripe. The S/D stripes alternate rail and output, and the
 # p output stripes line up over the n ones: a single p finger is shifted to match when the
-# lengths differ, and several p fingers need the n length.
+# lengths differ. Several p fingers of another length cannot line up, so their row starts
+# past the n row and each p output stripe comes down in li to the output track.
 proc bsrep::inverter {x0 spec out out_track} {
     set b [bsrep::bands]
     lassign [dict get $spec n] wn ln mn
     lassign [dict get $spec p] wp lp mp
-    if {$mp > 1 && abs($ln - $lp) > 1e-6} {
-        error "bsrep: an inverter with several p fingers needs one gate length"
-    }
+    set beside [expr {$mp > 1 && abs($ln - $lp) > 1e-6}]
     set ny0 [expr {[dict get $b ntop] - $wn}]
     set py0 [dict get $b pbottom]
-    set px0 [expr {$x0 + $ln - $lp}]
+    if {$beside} {
+        set px0 [expr {$x0 + 2 * ($::ursa::contact_diff_end + $::ursa::contact + $::ursa::contact_gate) \
+            + $mn * $ln + ($mn - 1) * ($::ursa::contact + 2 * $::ursa::contact_gate)}]
+    } else {
+        set px0 [expr {$x0 + $ln - $lp}]
+    }
     if {$px0 < $x0} {
         set shift [expr {$x0 - $px0}]
         set x0 [expr {$x0 + $shift}]
@@ -106,6 +107,12 @@ proc bsrep::inverter {x0 spec out out_track} {
         if {$index % 2 == 0} {
             bsrep::stretch $prow $index [ursa::height]
         } else {
+            if {$beside} {
+                bsrep::stretch $prow $index [expr {[ursa::track $out_track] - $half}]
+                ursa::connect $out $out_track $x
+                incr index
+                continue
+            }
             if {abs($x - [lindex [dict get $nrow sd] $index]) > 1e-6} {
                 error "bsrep: p output stripe $index does not line up with the n one"
             }
@@ -116,6 +123,41 @@ proc bsrep::inverter {x0 spec out out_track} {
     set right [expr {max([dict get $nrow x1], [dict get $prow x1], $pcx + $half + $::ursa::li_end)}]
     return [dict create x1 $right pc $pcx nrow $nrow prow $prow p_x1 [dict get $prow x1] \
         p_x0 [expr {min($x0, $px0)}]]
+}
+
+# Splits an input inverter into groups of at most limit n fingers, with the p fingers
+# spread over them, so that well taps can stand between the groups
+proc bsrep::split {n p limit} {
+    lassign $n wn ln mn
+    lassign $p wp lp mp
+    if {$limit <= 0} {
+        set limit $mn
+    }
+    set count [expr {($mn + $limit - 1) / $limit}]
+    if {$mp < $count} {
+        error "bsrep: $mp p fingers cannot be spread over $count inverter groups"
+    }
+    set parts {}
+    for {set i 0} {$i < $count} {incr i} {
+        set ni [expr {$mn / $count + ($i < $mn % $count ? 1 : 0)}]
+        set pi [expr {$mp / $count + ($i < $mp % $count ? 1 : 0)}]
+        lappend parts [dict create n [list $wn $ln $ni] p [list $wp $lp $pi]]
+    }
+    return $parts
+}
+
+# Substrate tap alone, centred on x, for n-channel rows that stand where the VPWR well is cut.
+# Returns its implant hole.
+proc bsrep::substrate_tap {x} {
+    set half [expr {$::ursa::contact / 2.0}]
+    set gap [ursa::get implant.rail_gap]
+    set zone [ursa::get implant.tap_zone]
+    set enclose [ursa::get kit.implant_enclose_diff]
+    set rail [expr {[ursa::get rails.width] / 2.0}]
+    set span [expr {[ursa::get tap.sites] * [ursa::get site.width] / 2.0}]
+    set cy [ursa::tap_column psd psc $x [expr {$gap + $enclose}] [expr {$zone - $enclose}]]
+    ursa::rect li [expr {$x - $half}] $rail [expr {$x + $half}] [expr {$cy + $half + $::ursa::li_end}]
+    return [list [expr {$x - $span}] $gap [expr {$x + $span}] $zone PSDM]
 }
 
 # FINGER STRIP
@@ -215,6 +257,41 @@ proc bsrep::island_end {island x plate_net plate_track} {
     return $island
 }
 
+# FINGER CAPACITOR
+# Horizontal met2 fingers between y0 and y1 over an island, alternating between the plate net
+# (joined by a spine at x0) and the coupled net (spine at x1). Each spine drops a via1 onto its
+# net's met1 track, where that track already carries the net.
+proc bsrep::comb {x0 x1 y0 y1 plate plate_track coupled coupled_track} {
+    set width [ursa::get kit.met2_width]
+    set space [ursa::get kit.met2_space]
+    set via [expr {[ursa::get kit.via1_size] + 2 * [ursa::get kit.via1_enclosure]}]
+    set spine [expr {[ursa::get kit.via1_size] + 2 * [ursa::get kit.via1_enclosure_end]}]
+    set pitch [expr {$width + $space}]
+    set count [expr {int(floor(($y1 - $y0 + $space) / $pitch))}]
+    if {$count < 2} {
+        error "bsrep: no room for a finger capacitor between $y0 and $y1"
+    }
+    set left [expr {$x0 - $spine / 2.0}]
+    set right [expr {$x1 + $spine / 2.0}]
+    set top [expr {$y0 + $count * $pitch - $space}]
+    ursa::rect metal2 $left $y0 [expr {$x0 + $spine / 2.0}] $top
+    ursa::rect metal2 [expr {$x1 - $spine / 2.0}] $y0 $right $top
+    for {set k 0} {$k < $count} {incr k} {
+        set y [expr {$y0 + $k * $pitch}]
+        if {$k % 2 == 0} {
+            ursa::rect metal2 $left $y [expr {$x1 - $spine / 2.0 - $space}] [expr {$y + $width}]
+        } else {
+            ursa::rect metal2 [expr {$x0 + $spine / 2.0 + $space}] $y $right [expr {$y + $width}]
+        }
+    }
+    foreach {x net track} [list $x0 $plate $plate_track $x1 $coupled $coupled_track] {
+        set y [ursa::track $track]
+        ursa::rect metal1 [expr {$x - $spine / 2.0}] [expr {$y - $via / 2.0}] [expr {$x + $spine / 2.0}] [expr {$y + $via / 2.0}]
+        ursa::rect via1 [expr {$x - $via / 2.0}] [expr {$y - $via / 2.0}] [expr {$x + $via / 2.0}] [expr {$y + $via / 2.0}]
+        ursa::touch $net $track $x
+    }
+}
+
 # Vertical met1 step joining two tracks of one net at x
 proc bsrep::step {net from to x} {
     set wire [expr {[ursa::get met1.wire_width] / 2.0}]
@@ -229,7 +306,9 @@ proc bsrep::step {net from to x} {
 # From left to right: input inverter, the VA island with CB2, MND and MNC, the output
 # inverter, the VBP island with MPC and MPD, and a second VA island with CB1. This keeps VBN,
 # G and VBP, the nodes that carry the boost, short. Well taps stand at the left end, after
-# the input inverter and before the output inverter.
+# the input inverter and before the output inverter. Optional size keys split the input
+# inverter into groups with taps between them (input_group), add a substrate tap left of MND
+# (substrate_tap) and lay met2 finger capacitors over the VA islands (comb, comb_cb1).
 # met1 tracks: 1 VA, 2 VBN or VBP (over the island that couples them to VA), 3 X, 4 gate
 # contacts, 5 G, 6 A. Track 0, beside the VGND rail, stays empty.
 proc bsrep::draw {name sizes} {
@@ -249,11 +328,23 @@ proc bsrep::draw {name sizes} {
     # left tap and input inverter
     set holes [concat $holes [ursa::well_taps [expr {$tap_width / 2.0}]]]
     set x [expr {$tap_width + $keepout}]
-    set input [bsrep::inverter $x [dict create n [dict get $sizes MNI] p [dict get $sizes MPI]] VA 1]
-    set a_pin_x [dict get $input pc]
-    ursa::connect A 4 $a_pin_x
-    bsrep::step A 4 6 $a_pin_x
-    set x [expr {[dict get $input x1] + $keepout}]
+    set parts [bsrep::split [dict get $sizes MNI] [dict get $sizes MPI] \
+        [expr {[dict exists $sizes input_group] ? [dict get $sizes input_group] : 0}]]
+    set index 0
+    foreach part $parts {
+        if {$index > 0} {
+            set holes [concat $holes [ursa::well_taps [expr {$x + $tap_width / 2.0}]]]
+            set x [expr {$x + $tap_width + $keepout}]
+        }
+        set input [bsrep::inverter $x $part VA 1]
+        ursa::connect A 4 [dict get $input pc]
+        if {$index == 0} {
+            set a_pin_x [dict get $input pc]
+            bsrep::step A 4 6 $a_pin_x
+        }
+        set x [expr {[dict get $input x1] + $keepout}]
+        incr index
+    }
     set tap_x [expr {$x + $tap_width / 2.0}]
     set holes [concat $holes [ursa::well_taps $tap_x]]
     set x [expr {$x + $tap_width}]
@@ -268,6 +359,10 @@ proc bsrep::draw {name sizes} {
     lassign [dict get $sizes MND] wnd lnd mnd_count
     lassign [dict get $sizes MNC] wnc lnc mnc_count
     set x [expr {[dict get $first x1] + $to_well}]
+    if {[dict exists $sizes substrate_tap] && [dict get $sizes substrate_tap]} {
+        lappend holes [bsrep::substrate_tap [expr {$x + $tap_width / 2.0}]]
+        set x [expr {$x + $tap_width + $keepout}]
+    }
     set mnd [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnd}] $wnd $lnd $mnd_count {G 5} {VBN 2} A 6]
     set x [expr {[dict get $mnd x1] + $diff_space}]
     set mnc [bsrep::strip nfetlvt $x [expr {[dict get $b ntop] - $wnc}] $wnc $lnc $mnc_count {VBN 2} {VGND rail} G 5]
@@ -301,6 +396,22 @@ proc bsrep::draw {name sizes} {
     set x [expr {[dict get $second x1] + $nwell_space}]
     set third [bsrep::island $x [list [list [dict get $sizes CB1] VBP 2]] VA 1 $group]
     set third [bsrep::island_end $third [dict get $third next] VA 1]
+
+    # finger capacitors over the two VA islands, from the first tap to the last gate
+    if {[dict exists $sizes comb]} {
+        set ranges [list [dict get $sizes comb] [dict get $sizes comb]]
+        if {[dict exists $sizes comb_cb1]} {
+            lset ranges 1 [dict get $sizes comb_cb1]
+        }
+        foreach island [list $first $third] coupled {VBN VBP} caps [list [dict get $sizes CB2] [dict get $sizes CB1]] range $ranges {
+            lassign $range comb_y0 comb_y1
+            set tap_x [expr {([lindex [dict get $island taps] 0 0] + [lindex [dict get $island taps] 0 1]) / 2.0}]
+            # the coupled spine lands on the last gate's contact, clear of the closing tap's VA pad
+            set end [expr {$::ursa::contact_diff_end + $::ursa::contact + $::ursa::contact_gate}]
+            set last_x [expr {[lindex [dict get $island taps] end 0] - [ursa::get kit.diff_space] - $end - [lindex $caps 1] / 2.0}]
+            bsrep::comb $tap_x $last_x $comb_y0 $comb_y1 VA 1 $coupled 2
+        }
+    }
 
     # frame
     set islands [list $first $second $third]
@@ -353,7 +464,9 @@ proc bsrep::wells {path cell islands} {
         dict set area $net [expr {[dict get $area $net] + $width * $height}]
     }
     set handle [open $path w]
-    puts $handle "* n-well island sidewalls of $cell. Generated by cells/bsrep_1/bsrep.tcl. Do not edit."
+    global env
+    set generator [expr {[info exists env(GENERATOR)] ? $env(GENERATOR) : "layout/bsrep.tcl"}]
+    puts $handle "* n-well island sidewalls of $cell. Generated by $generator. Do not edit."
     puts $handle "* drawn area: VA [format %.3f [dict get $area VA]] um2, VBP [format %.3f [dict get $area VBP]] um2"
     puts $handle ".subckt ${cell}_wells VGND VA VBP"
     foreach net {VA VBP} {
@@ -362,14 +475,3 @@ proc bsrep::wells {path cell islands} {
     puts $handle ".ends"
     close $handle
 }
-
-# SIZES
-# W, L and fingers of each device, as in the schematic; group is the most capacitor fingers
-# between two island taps.
-set sizes [dict create group 10 \
-    MNI {1.3 0.35 30} MPI {0.42 0.35 1} \
-    CB2 {0.64 2.0 27} CB1 {0.64 2.0 27} \
-    MPC {0.5 0.5 2} MPD {0.5 0.5 1} \
-    MND {1.3 0.5 6} MNC {1.3 0.5 1} \
-    MNO {1.3 0.35 1} MPO {0.42 0.52 1}]
-puts "bsrep_1 width [bsrep::draw bsrep_1 $sizes]"

@@ -1,0 +1,5 @@
+* a finger that already carries m
+.subckt multiple A VGND Y
+X0 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt ad=0.2 pd=2.0 as=0.2 ps=2.0 w=1.3 l=0.35 m=3
+X1 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt ad=0.6 pd=6.0 as=1.0 ps=10.0 w=1.3 l=0.35
+.ends multiple
