@@ -59,17 +59,26 @@ set wr_vecnames
 * BSREP_1 CALIBRATION
 * Alternating bits of 2 ms fit at least ten cell delays at every corner and supply, also with
 * CB1 at a quarter. The slower of the second rising and falling delays sets the bit time
-* to twenty of them.
+* to twenty of them. Each edge is timed from the source's edge, A from its first crossing
+* after it and X from its first crossing after A's, because at tt, 125 C a bsrep_4 output dips
+* low for about half a microsecond some 6 us after its input rises, which puts extra
+* crossings into a plain count on both A and X.
 alterparam on1 = 1
 alterparam on4 = 0
 alterparam ui = 2m
 reset
 tran 1u 9m 0 1u
 let half = v(vpwr)[0] / 2
-meas tran cal_a_rise when v(a1)=half rise=2
-meas tran cal_x_rise when v(x1)=half rise=2
-meas tran cal_a_fall when v(a1)=half fall=2
-meas tran cal_x_fall when v(x1)=half fall=2
+meas tran cal_s_rise when v(s1)=half rise=2
+meas tran cal_s_fall when v(s1)=half fall=2
+set from_rise = $&cal_s_rise
+set from_fall = $&cal_s_fall
+meas tran cal_a_rise when v(a1)=half rise=1 from=$from_rise
+meas tran cal_a_fall when v(a1)=half fall=1 from=$from_fall
+set from_rise = $&cal_a_rise
+set from_fall = $&cal_a_fall
+meas tran cal_x_rise when v(x1)=half rise=1 from=$from_rise
+meas tran cal_x_fall when v(x1)=half fall=1 from=$from_fall
 let cal_rise = cal_x_rise - cal_a_rise
 let cal_fall = cal_x_fall - cal_a_fall
 let ui_new = 20 * cal_rise
@@ -99,10 +108,16 @@ alterparam ui = 2m
 reset
 tran 1u 9m 0 1u
 let half = v(vpwr)[0] / 2
-meas tran cal_a_rise when v(a4)=half rise=2
-meas tran cal_x_rise when v(x4)=half rise=2
-meas tran cal_a_fall when v(a4)=half fall=2
-meas tran cal_x_fall when v(x4)=half fall=2
+meas tran cal_s_rise when v(s4)=half rise=2
+meas tran cal_s_fall when v(s4)=half fall=2
+set from_rise = $&cal_s_rise
+set from_fall = $&cal_s_fall
+meas tran cal_a_rise when v(a4)=half rise=1 from=$from_rise
+meas tran cal_a_fall when v(a4)=half fall=1 from=$from_fall
+set from_rise = $&cal_a_rise
+set from_fall = $&cal_a_fall
+meas tran cal_x_rise when v(x4)=half rise=1 from=$from_rise
+meas tran cal_x_fall when v(x4)=half fall=1 from=$from_fall
 let cal_rise = cal_x_rise - cal_a_rise
 let cal_fall = cal_x_fall - cal_a_fall
 let ui_new = 20 * cal_rise

@@ -95,7 +95,9 @@ below).
 Chosen point
 ============
 
-Point p34, from the merged extraction. Delays are A to X at 50%. G is in units of VDD.
+Point p34, from the merged extraction. Delays are A to X at 50%. G is in units of VDD. The cell
+and the benches that hold both cells were committed in 6294e8b, and ``signoff run`` there gives
+the same figures (doc/datasheet.rst).
 
 ============== ======== ======== ======= ======= ======= ============ ============ ========== ========= ======
 condition      rise     fall     skew    G high  G depth eta upper /  eta from G   eq. 2      charge    held

@@ -768,7 +768,8 @@ settled: one island for both capacitors, CB2 in the VPWR well, and finger
 capacitors in metal over the gate capacitors.
 
 The figures come from ``build/venv/bin/python benches/cap_levers.py``, run
-on commit 03613e9 with the files of this section added (26 s on one core).
+on commit 03613e9 with the files of this section added, which were then committed in
+6294e8b (26 s on one core).
 The script runs its deck (benches/cap_levers.sp) once per process corner,
 one corner after the other, and extracts the finger structures of
 benches/cap_levers_fingers.tcl in one batch Magic run. It uses the method of

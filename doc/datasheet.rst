@@ -4,10 +4,14 @@ Datasheet
 
 Every figure below was simulated by ngspice on the netlist that ``signoff extract`` takes from
 the drawn layout, with the sidewall junction of every n-well island added from the kit's
-model (sky130_fd_pr__model__parasitic__diode_pd2nw, with the drawn perimeter). They come from
-``signoff run signoff/ursa_sc.toml`` at commit f29cf06, and were read from the run folders
-under build/signoff/ursa_sc/spec. Corners are tt, 25 C and ss, -40 C, each at 0.5 V and
-0.35 V.
+model (sky130_fd_pr__model__parasitic__diode_pd2nw, with the drawn perimeter). Corners are
+tt, 25 C and ss, -40 C, each at 0.5 V and 0.35 V. The figures were read from the run folders
+under build/signoff/ursa_sc/spec.
+
+The bsrep_1 figures come from ``signoff run signoff/ursa_sc.toml`` at commit f29cf06. The run
+at commit 6294e8b gave the same values at every condition, with bsrep_1 then simulated from
+its extraction with parallel fingers merged (``make merged``, benches/merge_fingers.py). The
+bsrep_4, rep_inv_4 and comparison figures come from that run at 6294e8b.
 
 bsrep_1
 =======
@@ -324,3 +328,300 @@ Checks against a second calculation
 - The diode current against Is exp(V/(n Vt)) with Is = js area + jsw perimeter and n from
   the kit's model card, at tt, 25 C and 0.3 V: agreement to 6 ppm, where leaving out the
   card's reference temperature alone would be a factor of 1.8 (tests/test_bsrep_diode.py).
+
+bsrep_4
+=======
+
+bsrep_4 is the repeater that link4 places on every segment. It has bsrep_1's topology and
+ports, four times its output devices (MNO 4 x 1.3/0.35 um, MPO 4 x 0.42/0.52 um), and
+capacitors, pre-drivers and input inverter sized so that every design rule holds into a
+500 um shielded segment and the next bsrep_4 at both corners and supplies. Sizes, the sweep and
+the reasons are in doc/bsrep4_sizing.rst (point p34). A met2 finger capacitor lies over both
+VA islands.
+
+The cell is 522.24 um wide (1088 sites), 1739.1 um2, and carries its own well taps. Its input
+takes 497.5 fF (charge into A over a full swing, tt, 25 C, 0.5 V), about four times bsrep_1's
+126.8 fF. Staggering needs two repeater lengths inside one segment, so a cell over 400 um rules
+out 500 um segments, and link4 will use 1 mm.
+
+bsrep_4 and rep_inv_4 are signed off on their extraction with parallel fingers merged into one
+device with m. The full extraction of bsrep_4 (333 devices) gave the same skew and boost
+figures to every printed digit where both were run (doc/bsrep4_sizing.rst).
+
+Delays and boost into 500 um
+----------------------------
+
+The cell is driven by a bsrep_4 through a 500 um segment and drives a 500 um segment into the
+next bsrep_4 (benches bsrep_skew and bsrep_boost). Delays are A to X at VDD/2 in steady state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - rise
+     - fall
+     - skew
+     - G high (VDD)
+     - G depth (VDD)
+     - eta upper / lower
+     - eq. 2 error
+   * - tt, 25 C, 0.5 V
+     - 36.9 ns
+     - 33.7 ns
+     - +4.6%
+     - 1.603
+     - 0.650
+     - 0.753 / 0.787
+     - 8.2%
+   * - tt, 25 C, 0.35 V
+     - 327.7 ns
+     - 201.4 ns
+     - +23.9%
+     - 1.646
+     - 0.615
+     - 0.759 / 0.771
+     - 10.1%
+   * - ss, -40 C, 0.5 V
+     - 219.9 ns
+     - 358.7 ns
+     - -24.0%
+     - 1.698
+     - 0.603
+     - 0.785 / 0.755
+     - 11.5%
+   * - ss, -40 C, 0.35 V
+     - 13.69 us
+     - 13.61 us
+     - +0.3%
+     - 1.667
+     - 0.657
+     - 0.783 / 0.775
+     - 6.0%
+
+Skew, the G rows and eta hold at every condition, with small margins: the skew is 1.1 points
+inside its bound at tt, 25 C, 0.35 V and 1.0 point at ss, -40 C, 0.5 V. Eq. 2 misses its
+locked 5% at every condition. As in bsrep_1, the joined nodes gain 2.1 to 21.3 fC by
+conduction while A moves, which the charge balance cannot see. The row stays open in
+signoff/pending.
+
+Other rows of bsrep_4
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - bound
+   * - held level, chain of ten joined by 500 um segments
+     - at most 0.68% of VDD (tt, 25 C, 0.35 V)
+     - 10%
+   * - ISI spread at ten cell delays a bit
+     - 0.011, 0.051, 0.050 and 0.001 UI, no lost bit
+     - 0.3 UI, none lost
+   * - second edge after a stand-by
+     - correct at every condition
+     - correct (locked)
+   * - largest oxide voltage at 0.6 V
+     - 1.130 V (tt, 25 C), 1.118 V (ss, -40 C)
+     - 1.8 V (locked)
+   * - most negative VBN, 25 C
+     - -0.389, -0.258, -0.387 and -0.258 V
+     - reported (locked)
+   * - kit diode current there, 25 C
+     - 1.30e6, 2.52e4, 1.21e6 and 2.48e4 fA
+     - reported (locked)
+
+Conditions run in the order tt 0.5 V, tt 0.35 V, ss 0.5 V, ss 0.35 V. At 125 C the bench
+gives -0.394 V and 2.54e9 fA (tt, 0.5 V), -0.262 V and 1.30e8 fA (tt, 0.35 V), -0.373 V and
+1.58e9 fA (ss, 0.5 V) and -0.253 V and 1.05e8 fA (ss, 0.35 V). At tt, 125 C X dips below VDD/2
+for about 0.55 us some 5.7 us after each rising input edge, and at 0.5 V G then sits at 0.256 V
+with VBN at +0.225 V. The forward-biased junctions on VBN drain the low boost, and the ten
+leaking MPD fingers lift G. 125 C is outside the stated corners, and the held levels there
+stay open in signoff/pending. The bench times every edge from the source's edge, so the dips
+do not enter its bit time.
+
+Into the 1 mm segment, a scratch run of the same cell holds every design rule, with the skew
+0.8 points inside its bound at tt, 25 C, 0.35 V (doc/bsrep4_sizing.rst).
+
+rep_inv_4
+=========
+
+rep_inv_4 is a plain lvt inverter (Y = !A) with the 1088 sites of bsrep_4, the repeater a
+designer could draw in the same area. Its devices fill the cell: 768 n fingers of
+1.33/0.35 um and 7 p fingers of 0.52/0.35 um, with 19 tap columns. The p:n share is the one of
+least worst skew in a schematic chain into a 500 um segment and the next rep_inv_4 at both
+corners and supplies (``python3 benches/rep_inv_share.py`` at commit 6294e8b), which gives
++7.4, -8.4, +2.2 and -3.2% skew. At equal width the lvt p device carries 7 to 93 times the
+current of the n device, so the balance needs very few p fingers. A share of 64 p fingers is
+5.5 times faster at tt, 25 C, 0.5 V, but its skew reaches -27% at tt, 25 C, 0.35 V. Its input
+gate area is 358 um2, so each stage drives mostly the next stage's input.
+
+Repeater comparison
+===================
+
+bench rep_compare runs chains of four stages of each repeater, every stage into the segment RC
+and the next stage's input, and measures stage 3 (A of stage 3 to A of stage 4 at VDD/2).
+Each repeater's bit time is ten of its own slower stage delays from a calibration run. The
+energy is VDD times the charge that stage 3 draws from its own supply per transition. The
+references are:
+
+- rep_inv_4, the plain inverter of bsrep_4's area (above),
+- rep_bal_1 and rep_bal_4, lvt inverters (L 0.35 um) of the input capacitance of bsrep_1
+  (126.8 fF) and bsrep_4 (497.5 fF), whose p:n gives the least worst skew over both corners
+  and supplies into the 500 um segment (benches/rep_balanced.spice, p:n 0.008 and 0.005),
+- sky130_fd_sc_hd__inv_4, extracted from the kit's layout by ``signoff extract``.
+
+Slower-edge stage delay and energy per transition into the 500 um segment:
+
+.. list-table::
+   :header-rows: 1
+
+   * - repeater
+     - tt 0.5 V
+     - tt 0.35 V
+     - ss 0.5 V
+     - ss 0.35 V
+     - energy, tt 0.5 V
+   * - bsrep_1
+     - 78.9 ns
+     - 563 ns
+     - 1.04 us
+     - 39.3 us
+     - 75.2 fJ
+   * - rep_bal_1
+     - 48.7 ns
+     - 285 ns
+     - 1.10 us
+     - 33.3 us
+     - 36.5 fJ
+   * - bsrep_4
+     - 38.3 ns
+     - 331 ns
+     - 353 ns
+     - 13.8 us
+     - 235 fJ
+   * - rep_bal_4
+     - 56.8 ns
+     - 282 ns
+     - 931 ns
+     - 22.6 us
+     - 102 fJ
+   * - rep_inv_4
+     - 80.6 ns
+     - 379 ns
+     - 1.58 us
+     - 40.9 us
+     - 420 fJ
+   * - sky130_fd_sc_hd__inv_4
+     - 6.73 us
+     - 302 us
+     - 19.1 ms
+     - 4.3 s
+     - 15.3 fJ
+
+Into the 1 mm segment:
+
+.. list-table::
+   :header-rows: 1
+
+   * - repeater
+     - tt 0.5 V
+     - tt 0.35 V
+     - ss 0.5 V
+     - ss 0.35 V
+     - energy, tt 0.5 V
+   * - bsrep_1
+     - 112 ns
+     - 698 ns
+     - 1.10 us
+     - 42.6 us
+     - 88.9 fJ
+   * - rep_bal_1
+     - 68.0 ns
+     - 403 ns
+     - 1.57 us
+     - 48.3 us
+     - 50.3 fJ
+   * - bsrep_4
+     - 43.9 ns
+     - 355 ns
+     - 363 ns
+     - 14.4 us
+     - 249 fJ
+   * - rep_bal_4
+     - 65.3 ns
+     - 325 ns
+     - 1.08 us
+     - 26.5 us
+     - 116 fJ
+   * - rep_inv_4
+     - 83.7 ns
+     - 394 ns
+     - 1.64 us
+     - 42.5 us
+     - 434 fJ
+   * - sky130_fd_sc_hd__inv_4
+     - 12.8 us
+     - 572 us
+     - 36.1 ms
+     - 8.2 s
+     - 29.0 fJ
+
+bsrep_4 against the references (ratios of the rows above, 500 um / 1 mm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - tt 0.5 V
+     - tt 0.35 V
+     - ss 0.5 V
+     - ss 0.35 V
+   * - delay over rep_bal_4
+     - 0.67 / 0.67
+     - 1.17 / 1.09
+     - 0.38 / 0.34
+     - 0.61 / 0.54
+   * - energy over rep_bal_4
+     - 2.30 / 2.15
+     - 2.32 / 2.16
+     - 2.43 / 2.24
+     - 2.49 / 2.28
+   * - delay over rep_inv_4
+     - 0.48 / 0.52
+     - 0.87 / 0.90
+     - 0.22 / 0.22
+     - 0.34 / 0.34
+   * - energy over rep_inv_4
+     - 0.56 / 0.57
+     - 0.56 / 0.57
+     - 0.58 / 0.59
+     - 0.59 / 0.60
+
+Where bsrep_4 loses:
+
+- It is slower than the balanced inverter of its input capacitance at tt, 25 C, 0.35 V, by 17%
+  into 500 um and 9% into 1 mm. Its rising edge runs through the unboosted lvt n devices of
+  the input inverter and MND, which are weakest against the p devices there.
+- It costs 2.2 to 2.5 times the balanced inverter's energy per transition at every condition,
+  and 1.4 to 2.7 times its energy-delay product at tt, 25 C (9.0 against 5.8 pJ ns into
+  500 um at 0.5 V). The capacitors, VA's island junctions and the precharge of both boosted
+  nodes are paid on every edge.
+- It costs 2.1 to 15 times the energy of the kit's inv_4, which is slower by two to six orders
+  of magnitude, because its hvt and standard-threshold devices are far below threshold at these
+  supplies. At ss, -40 C, 0.35 V an inv_4 edge takes seconds and most of its energy per bit is
+  leakage.
+
+bsrep_4 is faster than rep_inv_4 at every condition and uses 0.56 to 0.60 of its energy. The
+filled plain inverter loads each stage with the 358 um2 gate of the next one.
+
+Leakage per cell, with the input low / high, at tt, 25 C, 0.5 V: bsrep_4 205 pA / 5.3 nA,
+rep_inv_4 460 pA / 5.6 nA, rep_bal_4 149 pA / 1.6 nA, bsrep_1 50 pA / 1.2 nA, inv_4
+0.10 pA / 0.007 pA. At ss, -40 C every lvt cell leaks under 1 pA. The bsrep cells hold more than
+one DC state, so rep_compare takes the leakage from a fresh operating point at the start of
+each run.
+
+The energy per transition was checked once against C VDD^2: inv_4 into 500 um at tt, 25 C,
+0.5 V draws 15.26 fJ per transition against half of (109.5 fF segment + 6.93 fF input) times
+0.25 V^2, 14.56 fJ, a ratio of 1.05 (tests/test_rep_compare.py).

@@ -370,8 +370,8 @@ Findings of the bsrep_4 step
    * - 32
      - medium
      - rep_inv_4 balanced for the least worst chain skew takes 7 p fingers against 768 n
-       fingers. A share of 64 p fingers is six times faster at tt, 0.5 V, but its skew reaches
-       -30% at tt, 0.35 V.
+       fingers. A share of 64 p fingers is 5.5 times faster at tt, 0.5 V, but its skew reaches
+       -27% at tt, 0.35 V.
      - The rule is kept, because it is the rule of the balanced references, and the datasheet
        states it beside every rep_inv_4 figure.
      - benches/rep_inv_share.py; rep_compare figures of rep_inv_4.
@@ -395,3 +395,15 @@ Findings of the bsrep_4 step
        fault's build.
      - The patch draws the cut only when it draws bsrep_1.
      - fault feedback_cut (its build, ``make layouts merged``, extracts both cells).
+   * - 36
+     - medium
+     - At tt, 125 C bsrep_4's output dips below VDD/2 for about 0.55 us some 5.7 us after each
+       rising input edge, and at 0.5 V G then sits at 0.256 V with VBN at +0.225 V. The
+       forward-biased junctions on VBN drain the low boost and the ten leaking MPD fingers
+       lift G. The extra crossings made the diode bench calibrate on a dip, and at 0.5 V its
+       bit time came out negative.
+     - The diode bench times each edge from its source and takes the first crossing after it.
+       The design is unchanged. 125 C lies outside the stated corners, and held levels there
+       are not bound yet.
+     - bench bsrep_diode at 125 C (rows bsrep4_vbn_min and bsrep4_diode_current);
+       ``plan:bench:bsrep_held_hot``.

@@ -203,4 +203,4 @@ How the figures were made
 core. ``build/venv/bin/pytest -q tests/test_segment.py`` runs the comparison
 on the built files, the model checks and the ngspice run (30 tests). The
 figures above are from the working tree at commit 0581f01 with the segment
-generator, script and test added, before they were committed.
+generator, script and test added, before they were committed in 6294e8b.

@@ -19,7 +19,9 @@ means that every failing item is listed in signoff/pending with its reason.
 
 | command | what it does |
 |---|---|
-| `make` | installs what is missing into build/venv and builds the cell layouts, LEF, SITE LEF and the island junction netlists that the bsrep benches include |
+| `make` | installs what is missing into build/venv and builds the cell layouts, LEF, SITE LEF, the island junction netlists that the bsrep benches include, the shielded segment models and the merged netlists |
+| `make segments` | draws the 500 um and 1 mm shielded met3 segments, extracts them with Magic and writes their RC models to build/segment |
+| `make merged` | extracts bsrep_1, bsrep_4 and rep_inv_4 with `signoff extract` and merges their parallel fingers into the netlists that the configuration signs off on |
 | `make check` | runs the pytest suite and `signoff run signoff/ursa_sc.toml` on what was just built |
 | `make views` | copies the built LEF into lib/lef and template/ for committing |
 
