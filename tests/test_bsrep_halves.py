@@ -53,7 +53,8 @@ def test_control_runs_both_halves_with_their_own_calibration(name):
     for cell, other in (("1", "4"), ("4", "1")):
         assert re.search(rf"(?m)^alterparam on{cell} = 1$", control), f"{name}: bsrep_{cell} is never switched on"
         assert re.search(rf"(?m)^alterparam on{other} = 0$", control)
-        assert re.search(rf"(?m)^meas tran cal_a_rise when v\(a{cell}(_low)?\)=half rise=2$", control)
+        assert re.search(rf"(?m)^meas tran cal_a_rise when v\(a{cell}(_low)?\)=half rise=(2|1 from=\$from_rise)$",
+                         control)
 
 
 @pytest.mark.parametrize("name", DECKS)
