@@ -134,6 +134,33 @@ After 64 equal bits G has relaxed by leakage to 1.588, 1.510, 1.705 and 1.665 VD
 and to -0.561, -0.076, -0.602 and -0.652 VDD after ones (conditions in table order). These are
 reported, not bound.
 
+Beside the balanced inverter
+============================
+
+The plain reference for bsrep_4 is rep_bal_4, an lvt inverter (L = 0.35 um) with bsrep_4's
+input capacitance whose p:n gives the least worst skew over both corners and supplies into the
+same 500 um segment and the next stage. bsrep_4 takes 497.5 fF at A (charge into A over a full
+swing at tt, 25 C, 0.5 V, the mean of both edges), and rep_bal_4 has p 1.355 um and n 268.7 um
+(p:n 0.005) for 497.3 fF (``python3 benches/rep_balance.py bsrep_1 bsrep_4`` on the merged
+extraction of p34, written to benches/rep_balanced.spice and committed in 6294e8b).
+
+Both run in chains of four into the 500 um segment in bench rep_compare (``signoff run
+signoff/ursa_sc.toml`` at 6294e8b). Delays are the slower edge of stage 3.
+
+============== ================== ================== ================== ==================
+condition      bsrep_4 delay      rep_bal_4 delay    bsrep_4 energy     rep_bal_4 energy
+============== ================== ================== ================== ==================
+tt 25 C 0.50   38.3 ns            56.8 ns            235 fJ             102 fJ
+tt 25 C 0.35   331 ns             282 ns             111 fJ             47.6 fJ
+ss -40 C 0.50  353 ns             931 ns             223 fJ             92.0 fJ
+ss -40 C 0.35  13.8 us            22.6 us            105 fJ             42.2 fJ
+============== ================== ================== ================== ==================
+
+bsrep_4 takes 0.38 to 0.67 of rep_bal_4's delay at three conditions and 1.17 times it at tt,
+25 C, 0.35 V, where its rising edge runs through the unboosted lvt n devices. It takes 2.3 to 2.5
+times the energy per transition at every condition. rep_bal_4's own skew is +7.6, -7.9, +3.8
+and -2.6% in its balancing chain.
+
 Island junctions
 ================
 
