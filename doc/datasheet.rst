@@ -8,10 +8,13 @@ model (sky130_fd_pr__model__parasitic__diode_pd2nw, with the drawn perimeter). C
 tt, 25 C and ss, -40 C, each at 0.5 V and 0.35 V. The figures were read from the run folders
 under build/signoff/ursa_sc/spec.
 
-The bsrep_1 figures come from ``signoff run signoff/ursa_sc.toml`` at commit f29cf06. The run
-at commit 6294e8b gave the same values at every condition, with bsrep_1 then simulated from
-its extraction with parallel fingers merged (``make merged``, benches/merge_fingers.py). The
-bsrep_4, rep_inv_4 and comparison figures come from that run at 6294e8b.
+The bsrep_1 figures come from ``signoff run signoff/ursa_sc.toml`` at commit f29cf06. Since
+6294e8b bsrep_1 is simulated from its extraction with parallel fingers merged (``make merged``,
+benches/merge_fingers.py). The runs at 6294e8b and at 2ca6b0a (clean-clone CI) gave the bsrep_1
+values below again, to the digits shown, for every row we compared: skew, G levels, eta,
+charge lost, G after 64 bits, eq. 2, held level, ISI spread, oxide, second edge and diode.
+The run at 6294e8b stopped the diode bench at tt, 125 C, 0.5 V, so its diode rows come from the
+run at 2ca6b0a. The bsrep_4, rep_inv_4 and comparison figures come from the run at 6294e8b.
 
 bsrep_1
 =======
