@@ -2,8 +2,9 @@ bsrep_1 and bsrep_4 held levels of ten-stage chains, input held high and low
 * Leakage of MPD into G must not lift G far enough to pull X off its rail, stage after stage.
 * A level that sags a few percent a stage can still flip a later stage, so each chain is as
 * long as the paper's ten segments. bsrep_1 stages drive 30 fF, bsrep_4 stages a 500 um segment
-* into the next stage, and each bsrep_4 carries the sidewall junction of its n-well islands.
+* into the next stage, and every stage carries the sidewall junction of its n-well islands.
 
+.include $ROOT/build/gds/bsrep_1_wells.spice
 .include $ROOT/build/gds/bsrep_4_wells.spice
 .include $ROOT/build/segment/segment_500um.spice
 
@@ -13,46 +14,66 @@ Vlow low 0 0
 
 * BSREP_1 CHAIN WITH THE INPUT HELD HIGH
 Xhigh1_1 high 0 vpwr high1_1 bsrep_1
+Xhigh1_1_wells 0 xhigh1_1.va xhigh1_1.vbp bsrep_1_wells
 Chigh1_1 high1_1 0 30f
 Xhigh1_2 high1_1 0 vpwr high1_2 bsrep_1
+Xhigh1_2_wells 0 xhigh1_2.va xhigh1_2.vbp bsrep_1_wells
 Chigh1_2 high1_2 0 30f
 Xhigh1_3 high1_2 0 vpwr high1_3 bsrep_1
+Xhigh1_3_wells 0 xhigh1_3.va xhigh1_3.vbp bsrep_1_wells
 Chigh1_3 high1_3 0 30f
 Xhigh1_4 high1_3 0 vpwr high1_4 bsrep_1
+Xhigh1_4_wells 0 xhigh1_4.va xhigh1_4.vbp bsrep_1_wells
 Chigh1_4 high1_4 0 30f
 Xhigh1_5 high1_4 0 vpwr high1_5 bsrep_1
+Xhigh1_5_wells 0 xhigh1_5.va xhigh1_5.vbp bsrep_1_wells
 Chigh1_5 high1_5 0 30f
 Xhigh1_6 high1_5 0 vpwr high1_6 bsrep_1
+Xhigh1_6_wells 0 xhigh1_6.va xhigh1_6.vbp bsrep_1_wells
 Chigh1_6 high1_6 0 30f
 Xhigh1_7 high1_6 0 vpwr high1_7 bsrep_1
+Xhigh1_7_wells 0 xhigh1_7.va xhigh1_7.vbp bsrep_1_wells
 Chigh1_7 high1_7 0 30f
 Xhigh1_8 high1_7 0 vpwr high1_8 bsrep_1
+Xhigh1_8_wells 0 xhigh1_8.va xhigh1_8.vbp bsrep_1_wells
 Chigh1_8 high1_8 0 30f
 Xhigh1_9 high1_8 0 vpwr high1_9 bsrep_1
+Xhigh1_9_wells 0 xhigh1_9.va xhigh1_9.vbp bsrep_1_wells
 Chigh1_9 high1_9 0 30f
 Xhigh1_10 high1_9 0 vpwr high1_10 bsrep_1
+Xhigh1_10_wells 0 xhigh1_10.va xhigh1_10.vbp bsrep_1_wells
 Chigh1_10 high1_10 0 30f
 
 * BSREP_1 CHAIN WITH THE INPUT HELD LOW
 Xlow1_1 low 0 vpwr low1_1 bsrep_1
+Xlow1_1_wells 0 xlow1_1.va xlow1_1.vbp bsrep_1_wells
 Clow1_1 low1_1 0 30f
 Xlow1_2 low1_1 0 vpwr low1_2 bsrep_1
+Xlow1_2_wells 0 xlow1_2.va xlow1_2.vbp bsrep_1_wells
 Clow1_2 low1_2 0 30f
 Xlow1_3 low1_2 0 vpwr low1_3 bsrep_1
+Xlow1_3_wells 0 xlow1_3.va xlow1_3.vbp bsrep_1_wells
 Clow1_3 low1_3 0 30f
 Xlow1_4 low1_3 0 vpwr low1_4 bsrep_1
+Xlow1_4_wells 0 xlow1_4.va xlow1_4.vbp bsrep_1_wells
 Clow1_4 low1_4 0 30f
 Xlow1_5 low1_4 0 vpwr low1_5 bsrep_1
+Xlow1_5_wells 0 xlow1_5.va xlow1_5.vbp bsrep_1_wells
 Clow1_5 low1_5 0 30f
 Xlow1_6 low1_5 0 vpwr low1_6 bsrep_1
+Xlow1_6_wells 0 xlow1_6.va xlow1_6.vbp bsrep_1_wells
 Clow1_6 low1_6 0 30f
 Xlow1_7 low1_6 0 vpwr low1_7 bsrep_1
+Xlow1_7_wells 0 xlow1_7.va xlow1_7.vbp bsrep_1_wells
 Clow1_7 low1_7 0 30f
 Xlow1_8 low1_7 0 vpwr low1_8 bsrep_1
+Xlow1_8_wells 0 xlow1_8.va xlow1_8.vbp bsrep_1_wells
 Clow1_8 low1_8 0 30f
 Xlow1_9 low1_8 0 vpwr low1_9 bsrep_1
+Xlow1_9_wells 0 xlow1_9.va xlow1_9.vbp bsrep_1_wells
 Clow1_9 low1_9 0 30f
 Xlow1_10 low1_9 0 vpwr low1_10 bsrep_1
+Xlow1_10_wells 0 xlow1_10.va xlow1_10.vbp bsrep_1_wells
 Clow1_10 low1_10 0 30f
 
 * BSREP_4 CHAIN WITH THE INPUT HELD HIGH
