@@ -10,10 +10,10 @@ RULES_TCL := build/template/rules.tcl
 SITE_LEF := build/template/ursa_sc_site.lef
 LAYOUT_DEPS := layout/ursa.tcl layout/run.tcl $(RULES_TCL)
 
-.PHONY: all venv layouts segments merged views check test signoff clean
+.PHONY: all venv layouts segments merged liberty verilog views check test signoff clean
 .DELETE_ON_ERROR:
 
-all: venv $(SITE_LEF) layouts segments merged
+all: venv $(SITE_LEF) layouts segments merged liberty verilog
 
 # DEPENDENCIES
 venv: $(VENV)/.installed
@@ -77,6 +77,23 @@ build/extracted/rep_inv_4.spice: build/gds/rep_inv_4.gds cells/rep_inv_4/rep_inv
 build/extracted/%_merged.spice: build/extracted/%.spice benches/merge_fingers.py
 	$(PYTHON) benches/merge_fingers.py $< $@
 
+# CHARACTERISATION
+# One Liberty file a corner from the merged netlists, and Verilog models whose specify delays
+# come from the typical one.
+CORNERS := tt_025C_0v50 ss_n40C_0v50
+LIBERTY := $(CORNERS:%=build/lib/ursa_sc__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR_JOBS ?= $(shell nproc)
+
+liberty: $(LIBERTY)
+verilog: $(VERILOG)
+
+$(LIBERTY) &: $(MERGED) $(GDS) $(wildcard char/*.py) signoff/ursa_sc.toml signoff/ursa_sc.limits.toml
+	$(VENV)/bin/python -m char liberty --corner $(CORNERS) --out build/lib --jobs $(CHAR_JOBS)
+
+$(VERILOG) &: build/lib/ursa_sc__tt_025C_0v50.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(wildcard char/*.py)
+	$(VENV)/bin/python -m char verilog --lib $< --out build/verilog
+
 # KIT REFERENCE
 # rep_compare and its tests include the kit's inv_4 as signoff extracts it from the kit layout.
 KIT_INV4 := build/extracted/sky130_fd_sc_hd__inv_4.spice
@@ -96,13 +113,16 @@ $(SEGMENTS) &: benches/segment.tcl benches/segment_model.py benches/spice_files.
 	$(PYTHON) benches/segment_model.py $(SEGMENTS:.spice=.ext)
 
 # COMMITTED VIEWS
-# Copies the LEF written from the layouts into lib/lef, to be committed.
-views: layouts $(SITE_LEF)
+# Copies the LEF, Liberty and Verilog built here into lib/, to be committed.
+views: layouts $(SITE_LEF) liberty verilog
 	cp $(CELLS:%=build/lef/%.lef) lib/lef/
 	cp $(SITE_LEF) template/ursa_sc_site.lef
+	mkdir -p lib/lib lib/verilog
+	cp $(LIBERTY) lib/lib/
+	cp $(VERILOG) lib/verilog/
 
 # CHECKS
-test: venv build/extracted/bsrep_1.spice segments
+test: venv build/extracted/bsrep_1.spice segments liberty verilog
 	$(VENV)/bin/pytest -q tests
 
 signoff: all
@@ -111,4 +131,5 @@ signoff: all
 check: all test signoff
 
 clean:
-	rm -rf build/gds build/lef build/log build/template build/signoff build/extracted build/segment
+	rm -rf build/gds build/lef build/log build/template build/signoff build/extracted build/segment \
+		build/lib build/char build/verilog

@@ -1,0 +1,2 @@
+class CharError(Exception):
+    pass

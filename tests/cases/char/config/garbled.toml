@@ -1,0 +1,8 @@
+[[corner]]
+name = "tt_025C_0v50"
+process = "tt"
+vdd = 0.5
+temp = 25
+
+[[cell]
+name = "bsrep_1"

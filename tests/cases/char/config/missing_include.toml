@@ -1,0 +1,5 @@
+include = "signoff/absent.limits.toml"
+
+[[cell]]
+name = "bsrep_1"
+extracted = "build/extracted/bsrep_1_merged.spice"

@@ -19,11 +19,13 @@ means that every failing item is listed in signoff/pending with its reason.
 
 | command | what it does |
 |---|---|
-| `make` | installs what is missing into build/venv and builds the cell layouts, LEF, SITE LEF, the island junction netlists that the bsrep benches include, the shielded segment models and the merged netlists |
+| `make` | installs what is missing into build/venv and builds the cell layouts, LEF, SITE LEF, the island junction netlists that the bsrep benches include, the shielded segment models, the merged netlists, the Liberty of both corners and the Verilog models |
 | `make segments` | draws the 500 um and 1 mm shielded met3 segments, extracts them with Magic and writes their RC models to build/segment |
 | `make merged` | extracts bsrep_1, bsrep_4 and rep_inv_4 with `signoff extract` and merges their parallel fingers into the netlists that the configuration signs off on |
+| `make liberty` | characterises every cell at tt_025C_0v50 and ss_n40C_0v50 with char/ and writes one Liberty file a corner to build/lib |
+| `make verilog` | writes the Verilog models, with specify delays from the typical Liberty, to build/verilog |
 | `make check` | runs the pytest suite and `signoff run signoff/ursa_sc.toml` on what was just built |
-| `make views` | copies the built LEF into lib/lef and template/ for committing |
+| `make views` | copies the built LEF, Liberty and Verilog into lib/ and the SITE LEF into template/, for committing |
 
 Everything generated goes to build/, which is never committed. `.ci/run` runs `make check`
 from a clean clone.
@@ -36,6 +38,7 @@ from a clean clone.
 | layout/ | Magic Tcl procedures shared by the generators |
 | cells/NAME/ | schematic, Verilog model and layout generator of each cell |
 | benches/ | SPICE benches and their scripts |
+| char/ | the characteriser, which writes Liberty and the Verilog specify delays |
 | lib/ | committed LEF, Liberty and Verilog views |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest suite, test cases and planted faults |
