@@ -5,7 +5,7 @@ LOADS_PF = (0.002, 0.006, 0.02, 0.06, 0.13, 0.25, 0.5, 0.94)
 
 SLEWS_NS = {
     "tt_025C_0v50": (0.5, 1.2, 3, 8, 20, 60, 160),
-    "ss_n40C_0v50": (5, 12, 30, 80, 250, 800, 2500),
+    "ss_n40C_0v50": (5, 12, 30, 80, 200, 500, 1300),
 }
 
 # Simulated time after the input ramp: floor plus a share per pF of load, by cell and corner.
