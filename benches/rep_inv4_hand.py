@@ -546,7 +546,7 @@ def op_deck(corner, options, pdk_root, netlist, ports, devices):
     names = current_names()
     for _device, junction, overlap in check_probes(devices):
         names += [junction, overlap]
-    lines += [".control", "op"] + [f"print {name}" for name in names]
+    lines += [".control", "set num_threads=1", "op"] + [f"print {name}" for name in names]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), names
 

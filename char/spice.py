@@ -85,6 +85,7 @@ def table_deck(title, corner, options, pdk_root, netlist, cell, pins, fixture, p
         f"cload {pins.output.lower()} 0 1f",
         f".option noinit klu {TRANSIENT}",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(columns(pins))}",

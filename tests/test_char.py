@@ -553,6 +553,8 @@ def test_stand_in_cell_through_ngspice(tmp_path):
     deck = tmp_path / "table.sp"
     deck.write_text(spice.table_deck("stand-in tables", CORNER, "", pdk_root, CASES / "rc" / "bsrep_1.spice",
                                      "bsrep_1", BSREP_1, "", [item[:5] for item in found]))
+    # ngspice's own threads would crowd the other runs' cores
+    assert "set num_threads=1" in deck.read_text().splitlines()
     run.run_ngspice(deck, tmp_path)
     table = run.collect(BSREP_1, CORNER, slews, loads, found, tmp_path)
 
