@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, config, indices, liberty, measure, spice, verilog
+from . import cells, compare, config, indices, liberty, measure, spice, verilog
 from .errors import CharError
 
 # Slew thresholds span this share of a straight ramp
@@ -176,7 +176,13 @@ def main(argv=None):
     lib.add_argument("--work", default="build/char", help="run folders, one a table")
     lib.add_argument("--jobs", type=int, default=2, help="tables simulated at once")
     verilog.arguments(sub.add_parser("verilog", help="write the Verilog models with delays from a Liberty"))
-    args = parser.parse_args(argv)
+    sub.add_parser("compare", help="largest difference of each table between two Liberty files",
+                   add_help=False)
+    args, rest = parser.parse_known_args(argv)
+    if args.command == "compare":
+        return compare.main(rest)
+    if rest:
+        parser.error(f"unrecognised arguments: {' '.join(rest)}")
     if args.command == "verilog":
         return verilog.run(args)
 
