@@ -628,3 +628,41 @@ each run.
 The energy per transition was checked once against C VDD^2: inv_4 into 500 um at tt, 25 C,
 0.5 V draws 15.26 fJ per transition against half of (109.5 fF segment + 6.93 fF input) times
 0.25 V^2, 14.56 fJ, a ratio of 1.05 (tests/test_rep_compare.py).
+
+Timing views
+============
+
+lib/lib holds one Liberty file a corner (ursa_sc__tt_025C_0v50, ursa_sc__ss_n40C_0v50) and
+lib/verilog the Verilog models, whose specify delays come from the typical one. Their
+thresholds, indices and checks are in the note "Characterisation and timing views". The bsrep
+tables describe the edge after a long hold; under alternating data the fall delay differs
+from them by up to 39% (same note, "History of the bootstrapped cells").
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input capacitance, tt / ss
+     - leakage with A low, tt / ss
+     - leakage with A high, tt / ss
+     - specify at tt (rise, fall)
+   * - bsrep_1
+     - 120.6 / 109.4 fF
+     - 25.1 / 0.027 pW
+     - 574.7 / 0.033 pW
+     - 15.756, 40.421 ns into 30 fF
+   * - bsrep_4
+     - 477.1 / 431.4 fF
+     - 102.6 / 0.107 pW
+     - 2640 / 0.140 pW
+     - 29.184, 50.678 ns into 0.716 pF
+   * - rep_inv_4
+     - 2150 / 1902 fF
+     - 230.0 / 0.498 pW
+     - 2816 / 0.138 pW
+     - 52.945, 30.111 ns into 0.716 pF
+
+These figures are read from the Liberty files that ``make liberty`` wrote at e0153e9. The
+arcs check of ``signoff run signoff/ursa_sc.toml --only liberty,arcs,logic,rebuilt`` at the
+same commit re-simulated every leakage within 0.7% and every input capacitance inside the
+range of its own runs or within 0.2% of it. The specify delays are interpolated from the tables.

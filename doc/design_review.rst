@@ -407,3 +407,71 @@ Findings of the bsrep_4 step
        are not bound yet.
      - bench bsrep_diode at 125 C (rows bsrep4_vbn_min and bsrep4_diode_current);
        ``plan:bench:bsrep_held_hot``.
+
+Findings of the characterisation step
+-------------------------------------
+
+These came from writing the characteriser and setting its tables beside the arcs check, the
+benches and a hand calculation (doc/characterisation.rst, "Characterisation and timing views").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 37
+     - high
+     - The arcs and logic checks re-simulate the extracted netlist, which lacks the sidewall
+       junction of the bsrep islands. Without it the bsrep tables come out up to 40% faster
+       in delay and 45% lower in fall energy, so Liberty with the junction and the check
+       without it could never agree within 5%.
+     - The cells' ``fixture`` in the sign-off configuration adds one kit n-well diode an
+       island net with the drawn perimeter. The characteriser reads the same fixture.
+     - checks logic and arcs (both pass); tests/test_fixture_wells.py holds the fixture to
+       the drawn perimeters; ``plan:model:nwell_sidewall`` for the extraction itself.
+   * - 38
+     - medium
+     - A bsrep cell's precharge devices draw charge for about 10 us after an edge at ss,
+       -40 C. A run ending when the output settles gave bsrep_4's fall energy at ss as 333 fJ
+       against 384 fJ, and the arcs check's 3 us window measured bsrep_1's energy 22% under
+       the table.
+     - Each point must show its supply power levelled out over the last quarter of its run,
+       or the table runs again four times as long, at most twice. The bsrep cells' logic and
+       arcs runs are held 15 us.
+     - tests/test_char.py (tail just inside and just past its bound); check arcs, energy
+       items within 0.2%.
+   * - 39
+     - medium
+     - Liberty gives a bsrep cell's edge after a hold long enough for the operating point,
+       as the arcs check does. Under alternating data the fall delay is 1.20 to 1.33 times
+       the table's for bsrep_1 and 0.61 to 0.80 times for bsrep_4; the rise stays within 4%.
+       A block timed with these tables is off by as much.
+     - None in the tables, which must match the check. link4's timing rests on its
+       transistor-level bench.
+     - benches/bsrep_history.py, tests/test_bsrep_history.py; ``plan:model:bsrep_history``,
+       ``plan:bench:link4_prbs``.
+   * - 40
+     - medium
+     - ngspice takes as many threads as the machine has cores unless a deck sets
+       ``num_threads``. Two table runs on two cores then took 15 s a point instead of 0.1 s.
+     - Every characteriser deck and the hand check's deck set ``num_threads=1``, as the
+       benches do.
+     - tests/test_char.py (the deck carries the line); two-core run in the characterisation
+       note.
+   * - 41
+     - low
+     - A failed tran in a ``.control`` block does not stop ngspice, which then writes the
+       partial waveform, and a garbled element line is dropped with only a warning.
+     - The characteriser voids a table on any error line, any "timestep too small" and any
+       warning but the kit diode's known one.
+     - tests/test_char.py (rejected deck, exit code, dropped element line).
+   * - 42
+     - low
+     - The hand check of rep_inv_4's internal energy comes out 1.21 times C VDD^2 of the
+       switched capacitance. The n device's channel charge is not in the hand sum.
+     - None; the factor-of-1.5 test still catches a factor of two.
+     - benches/rep_inv4_hand.py, tests/test_rep_inv4_hand.py.
