@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -210,14 +209,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
 
-    pdk_root = os.environ.get("PDK_ROOT")
     try:
-        if not pdk_root:
-            raise CharError("PDK_ROOT is not set")
-        setup = config.load(args.config)
-        unknown = [name for name in args.corner if name not in setup.corners]
-        if unknown:
-            raise CharError(f"no corner {', '.join(unknown)} in {args.config}")
+        setup, pdk_root = config.for_corners(args.config, args.corner)
     except CharError as error:
         print(f"bsrep_history: {error}", file=sys.stderr)
         return 2

@@ -1,3 +1,4 @@
+import os
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -98,3 +99,15 @@ def netlist(config, cell):
     if not path.is_file():
         raise CharError(f"{path} is missing: run make merged")
     return path
+
+
+def for_corners(path, names):
+    """The configuration and the kit's folder, for corners that it must hold."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharError("PDK_ROOT is not set")
+    setup = load(path)
+    unknown = [name for name in names if name not in setup.corners]
+    if unknown:
+        raise CharError(f"no corner {', '.join(unknown)} in {path}")
+    return setup, pdk_root

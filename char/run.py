@@ -186,14 +186,8 @@ def main(argv=None):
     if args.command == "verilog":
         return verilog.run(args)
 
-    pdk_root = os.environ.get("PDK_ROOT")
     try:
-        if not pdk_root:
-            raise CharError("PDK_ROOT is not set")
-        setup = config.load(args.config)
-        unknown = [name for name in args.corner if name not in setup.corners]
-        if unknown:
-            raise CharError(f"no corner {', '.join(unknown)} in {args.config}")
+        setup, pdk_root = config.for_corners(args.config, args.corner)
         corners = [setup.corners[name] for name in args.corner]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             jobs = {(corner.name, cell.name): pool.submit(characterise, setup, corner, cell, args.work, pdk_root)
