@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 export PDK ?= sky130A
 
-CELLS := tap_1 fill_1 fill_2 bsrep_1 bsrep_4 rep_inv_4
+CELLS := tap_1 fill_1 fill_2 bsrep_1 bsrep_4 rep_inv_4 syncff_1 sync2_1
 GDS := $(CELLS:%=build/gds/%.gds)
 RULES_TCL := build/template/rules.tcl
 SITE_LEF := build/template/ursa_sc_site.lef
@@ -54,6 +54,15 @@ build/gds/bsrep_4.gds: cells/bsrep_4/bsrep_4.tcl layout/bsrep.tcl $(LAYOUT_DEPS)
 	@mkdir -p build/gds build/lef build/log
 	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/bsrep_4.log 2>&1 || (cat build/log/bsrep_4.log; exit 1)
 
+build/gds/syncff_1.gds: cells/syncff_1/syncff_1.tcl cells/syncff_1/syncff_1.spice layout/syncff.tcl $(LAYOUT_DEPS)
+	@mkdir -p build/gds build/lef build/log
+	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/syncff_1.log 2>&1 || (cat build/log/syncff_1.log; exit 1)
+
+build/gds/sync2_1.gds: cells/sync2_1/sync2_1.tcl cells/syncff_1/syncff_1.tcl cells/syncff_1/syncff_1.spice \
+		layout/syncff.tcl $(LAYOUT_DEPS)
+	@mkdir -p build/gds build/lef build/log
+	GENERATOR=$< $(MAGIC) layout/run.tcl > build/log/sync2_1.log 2>&1 || (cat build/log/sync2_1.log; exit 1)
+
 
 # MERGED FINGERS
 # bsrep_1, bsrep_4 and rep_inv_4 are signed off on their fingers merged into devices with m.
@@ -77,6 +86,17 @@ build/extracted/rep_inv_4.spice: build/gds/rep_inv_4.gds cells/rep_inv_4/rep_inv
 build/extracted/%_merged.spice: build/extracted/%.spice benches/merge_fingers.py
 	$(PYTHON) benches/merge_fingers.py $< $@
 
+# The flops are small, so they are signed off and characterised on Magic's netlist as it is.
+FLOPS := syncff_1 sync2_1
+FLOP_NETLISTS := $(FLOPS:%=build/extracted/%.spice)
+
+build/extracted/syncff_1.spice: build/gds/syncff_1.gds cells/syncff_1/syncff_1.spice signoff/ursa_sc.toml
+	signoff extract signoff/ursa_sc.toml syncff_1
+
+build/extracted/sync2_1.spice: build/gds/sync2_1.gds cells/sync2_1/sync2_1.spice cells/syncff_1/syncff_1.spice \
+		signoff/ursa_sc.toml
+	signoff extract signoff/ursa_sc.toml sync2_1
+
 # CHARACTERISATION
 # One Liberty file a corner from the merged netlists, and Verilog models whose specify delays
 # come from the typical one.
@@ -88,19 +108,24 @@ CHAR_JOBS ?= $(shell nproc)
 liberty: $(LIBERTY)
 verilog: $(VERILOG)
 
-$(LIBERTY) &: $(MERGED) $(GDS) $(wildcard char/*.py) signoff/ursa_sc.toml signoff/ursa_sc.limits.toml
+$(LIBERTY) &: $(MERGED) $(FLOP_NETLISTS) $(GDS) $(wildcard char/*.py) signoff/ursa_sc.toml signoff/ursa_sc.limits.toml
 	$(VENV)/bin/python -m char liberty --corner $(CORNERS) --out build/lib --jobs $(CHAR_JOBS)
 
 $(VERILOG) &: build/lib/ursa_sc__tt_025C_0v50.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(wildcard char/*.py)
 	$(VENV)/bin/python -m char verilog --lib $< --out build/verilog
 
 # KIT REFERENCE
-# rep_compare and its tests include the kit's inv_4 as signoff extracts it from the kit layout.
+# rep_compare and its tests include the kit's inv_4, and syncff_tau the kit's dfxtp_1, as
+# signoff extracts them from the kit layout.
 KIT_INV4 := build/extracted/sky130_fd_sc_hd__inv_4.spice
+KIT_DFF := build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 $(KIT_INV4): signoff/ursa_sc.toml
 	signoff extract signoff/ursa_sc.toml sky130_fd_sc_hd__inv_4
 
-test signoff: $(KIT_INV4)
+$(KIT_DFF): signoff/ursa_sc.toml
+	signoff extract signoff/ursa_sc.toml sky130_fd_sc_hd__dfxtp_1
+
+test signoff: $(KIT_INV4) $(KIT_DFF)
 
 # SHIELDED SEGMENTS
 SEGMENTS := build/segment/segment_500um.spice build/segment/segment_1000um.spice

@@ -5,7 +5,8 @@ from pathlib import Path
 from . import liberty_read
 from .errors import CharError
 
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+          "rise_constraint", "fall_constraint")
 
 
 def tables(path):
@@ -24,7 +25,9 @@ def tables(path):
                     args, line = group.complex_entry("values", str(path)) or (None, group.line)
                     if args is None:
                         raise CharError(f"{path}: line {line}: {group.kind} has no values")
-                    key = (cell.args[0], pin.args[0], group.kind)
+                    # A pin's setup and hold each hold a rise_constraint, so those go by their timing_type.
+                    checked = arc.value("timing_type") if group.kind.endswith("_constraint") else None
+                    key = (cell.args[0], pin.args[0], f"{checked} {group.kind}" if checked else group.kind)
                     if key in found:
                         raise CharError(f"{path}: line {line}: a second {group.kind} for "
                                         f"{key[0]} pin {key[1]}")

@@ -22,3 +22,21 @@ SETTLE_NS = {
 }
 RETRIES = 2
 LONGER = 4
+
+# FLOPS
+# Setup, hold and pulse width tables take three transitions from each corner's index. Their
+# trials load Q with the least load, as the arcs check does.
+CONSTRAINT_SLEWS_NS = {
+    "tt_025C_0v50": (0.5, 8, 160),
+    "ss_n40C_0v50": (5, 80, 1300),
+}
+
+# Time after each edge of a flop's trials for its nodes and supply to settle: floor plus a share
+# per pF of Q's load. An unsettled table runs again as the combinational ones do. Half the floor
+# is also how long D has settled at the passing end of a setup or hold bisection.
+FLOP_SETTLE_NS = {
+    ("syncff_1", "tt_025C_0v50"): (400, 5000),
+    ("sync2_1", "tt_025C_0v50"): (400, 5000),
+    ("syncff_1", "ss_n40C_0v50"): (4000, 60000),
+    ("sync2_1", "ss_n40C_0v50"): (4000, 60000),
+}

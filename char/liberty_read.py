@@ -9,8 +9,13 @@ WORD = re.compile(r"[A-Za-z0-9_.+\-]+")
 TIME_UNITS_NS = {"ps": 1e-3, "ns": 1.0, "us": 1e3}
 CAPACITANCE_UNITS_PF = {"ff": 1e-3, "pf": 1.0}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
+DELAY_VARIABLES = (SLEW_VARIABLE, LOAD_VARIABLE)
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+PULSE_VARIABLES = ("related_pin_transition",)
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
 
 
 @dataclass
@@ -50,9 +55,9 @@ class Group:
 @dataclass
 class Table:
     kind: str
-    index_1: tuple      # input transition, ns
-    index_2: tuple      # load, pF
-    values: list        # ns, rows by index_1, columns by index_2
+    index_1: tuple      # input transition (a constraint's: constrained pin's), ns
+    index_2: tuple      # load, pF (a constraint's: related pin's transition, ns); None for one index
+    values: list        # ns, rows by index_1, columns by index_2; one row for one index
     line: int
 
 
@@ -67,6 +72,15 @@ class Arc:
 
 
 @dataclass
+class Constraint:
+    pin: str
+    related_pin: str
+    timing_type: str
+    tables: dict        # by kind, for CONSTRAINT_TABLES
+    line: int
+
+
+@dataclass
 class Library:
     name: str
     path: str
@@ -76,6 +90,7 @@ class Library:
     templates: dict
     cells: dict
     timing: dict = field(default_factory=dict)     # arcs by cell
+    checks: dict = field(default_factory=dict)     # constraints by cell
 
     def cell(self, name):
         if name not in self.cells:
@@ -85,6 +100,24 @@ class Library:
     def arcs(self, name):
         self.cell(name)
         return self.timing[name]
+
+    def constraints(self, name):
+        self.cell(name)
+        return self.checks[name]
+
+    def capacitance(self, name, pin):
+        """pF of an input pin."""
+        where = f"{self.path}: cell {name} pin {pin}"
+        found = [group for group in self.cell(name).children("pin") if group.args == [pin]]
+        if len(found) != 1:
+            raise CharError(f"{where}: {len(found)} pin groups, expected one")
+        text = found[0].value("capacitance")
+        if text is None:
+            raise CharError(f"{where}: no capacitance")
+        try:
+            return float(text) * self.capacitance_pf
+        except ValueError:
+            raise CharError(f"{where}: capacitance {text!r} is not a number") from None
 
 
 # TOKENS
@@ -269,7 +302,7 @@ def capacitance_scale(tree, where):
         raise CharError(f"{where}: capacitive_load_unit {args} is not a number of ff or pf") from None
 
 
-def table(library, group, where):
+def table(library, group, where, expected=(DELAY_VARIABLES,)):
     where = f"{where} {group.kind}"
     if len(group.args) != 1:
         raise CharError(f"{where}: line {group.line}: the table names no template")
@@ -277,28 +310,44 @@ def table(library, group, where):
     template = library.templates.get(name)
     if template is None:
         raise CharError(f"{where}: line {group.line}: no lu_table_template ({name})")
-    variables = (template.value("variable_1"), template.value("variable_2"))
-    if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
+    variables = tuple(template.value(f"variable_{at}") for at in (1, 2) if template.value(f"variable_{at}"))
+    if variables not in expected:
         raise CharError(f"{where}: template {name} has variables {variables}, "
-                        f"expected ({SLEW_VARIABLE}, {LOAD_VARIABLE})")
+                        f"expected {' or '.join(str(choice) for choice in expected)}")
 
-    # Own indices override the template's
-    slews, loads = (
-        index(group, key, scale, where) or index(template, key, scale, f"{library.path} template {name}")
-        for key, scale in (("index_1", library.time_ns), ("index_2", library.capacitance_pf)))
-    if slews is None or loads is None:
+    # Own indices override the template's. Transitions are times; the second index of a delay is a load.
+    scales = [library.time_ns, library.capacitance_pf if variables[-1] == LOAD_VARIABLE else library.time_ns]
+    found = [index(group, f"index_{at}", scale, where)
+             or index(template, f"index_{at}", scale, f"{library.path} template {name}")
+             for at, scale in zip((1, 2), scales[:len(variables)])]
+    if None in found:
         raise CharError(f"{where}: line {group.line}: neither the table nor template {name} gives "
-                        "both index_1 and index_2")
+                        f"every index of {len(variables)}")
+    slews, loads = (found + [None])[:2]
 
     args = group.complex_args("values", where)
     if args is None:
         raise CharError(f"{where}: line {group.line}: no values")
     rows = [[value * library.time_ns for value in numbers(row, where, group.line)] for row in args]
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+    columns = len(loads) if loads else len(slews)
+    count = len(slews) if loads else 1
+    if len(rows) != count or any(len(row) != columns for row in rows):
         shape = ", ".join(str(len(row)) for row in rows)
         raise CharError(f"{where}: line {group.line}: values have {len(rows)} rows of {shape} numbers, "
-                        f"expected {len(slews)} rows of {len(loads)}")
+                        f"expected {count} rows of {columns}")
     return Table(group.kind, slews, loads, rows, group.line)
+
+
+def constraint_of(library, cell, pin, timing, timing_type, related):
+    where = f"{library.path}: cell {cell} pin {pin.args[0]} {timing_type}"
+    expected = (PULSE_VARIABLES,) if timing_type == "min_pulse_width" else (CONSTRAINT_VARIABLES,)
+    tables = {}
+    for kind in CONSTRAINT_TABLES:
+        groups = timing.children(kind)
+        if len(groups) != 1:
+            raise CharError(f"{where}: line {timing.line}: {len(groups)} {kind} tables, expected one")
+        tables[kind] = table(library, groups[0], where, expected)
+    return Constraint(pin.args[0], related, timing_type, tables, timing.line)
 
 
 def arcs_of(library, cell, pin, timing):
@@ -309,6 +358,9 @@ def arcs_of(library, cell, pin, timing):
     related = timing.value("related_pin")
     if not related:
         raise CharError(f"{where}: line {timing.line}: timing group without related_pin")
+    timing_type = timing.value("timing_type", "combinational")
+    if timing_type in CONSTRAINT_TYPES:
+        return []
     tables = {}
     for kind in DELAY_TABLES:
         groups = timing.children(kind)
@@ -316,7 +368,6 @@ def arcs_of(library, cell, pin, timing):
             raise CharError(f"{where}: line {timing.line}: {len(groups)} {kind} tables, expected one")
         tables[kind] = table(library, groups[0], where)
     sense = timing.value("timing_sense", "")
-    timing_type = timing.value("timing_type", "combinational")
     return [Arc(output, name, sense, timing_type, tables, timing.line) for name in related.split()]
 
 
@@ -347,4 +398,8 @@ def read(path):
     for name, cell in cells.items():
         library.timing[name] = [arc for pin in cell.children("pin") for timing in pin.children("timing")
                                 for arc in arcs_of(library, name, pin, timing)]
+        library.checks[name] = [constraint_of(library, name, pin, timing, timing.value("timing_type"), related)
+                                for pin in cell.children("pin") for timing in pin.children("timing")
+                                if timing.value("timing_type") in CONSTRAINT_TYPES
+                                for related in (timing.value("related_pin") or "").split()]
     return library

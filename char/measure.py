@@ -9,8 +9,16 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 
+# Slew thresholds span this share of a straight ramp
+RAMP_SHARE = SLEW_UPPER - SLEW_LOWER
+
 # An output must end this close to its rail, as a share of VDD
 SETTLED = 0.02
+
+# Share of an edge's energy (at least of LEAST_ENERGY) that the supply may still draw over the
+# last quarter of a run beyond its final power
+ENERGY_SETTLED = 0.002
+LEAST_ENERGY = 1e-15
 
 
 @dataclass

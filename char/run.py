@@ -1,33 +1,18 @@
 import argparse
-import os
 import statistics
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, compare, config, indices, liberty, measure, spice, verilog
+from . import cells, compare, config, indices, liberty, measure, sequential, spice, verilog
 from .errors import CharError
-
-# Slew thresholds span this share of a straight ramp
-RAMP_SHARE = measure.SLEW_UPPER - measure.SLEW_LOWER
+from .measure import ENERGY_SETTLED, LEAST_ENERGY, RAMP_SHARE
+from .spice import FAILURES, KNOWN_WARNINGS, run_ngspice  # noqa: F401
 
 # Least simulated steps over a point's run
 STEPS_PER_RUN = 400
-
-# Words of an ngspice log that void the whole table
-FAILURES = ("error", "fatal", "timestep too small", "singular", "aborted", "doanalyses")
-
-# The island junctions take the kit's n-well diode with a token area, whose high-injection knee
-# then falls below its floor; it plays no part at reverse bias.
-KNOWN_WARNINGS = ("ikr too small - model effect disabled",)
-
-# Share of an edge's energy (at least of LEAST_ENERGY) that the supply may still draw over the
-# last quarter of a run beyond its final power
-ENERGY_SETTLED = 0.002
-LEAST_ENERGY = 1e-15
 
 
 @dataclass
@@ -63,26 +48,6 @@ def points(cell, corner, settle, slews_ns, loads_pf):
                 found.append((f"{edge}_{row}_{column}.txt", pwl, load * 1e-12, stop, max_step,
                               input_rising, row, column))
     return found
-
-
-def run_ngspice(deck, folder):
-    log = folder / "table.log"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CharError(f"ngspice exited with {result.returncode}; see {log}")
-    # A failed tran in a .control block does not stop ngspice, and its message may share a line
-    # with the next output, so every line is searched. ngspice drops a garbled element line with
-    # no more than a warning, so every warning fails too, but for the listed ones.
-    for line in text.splitlines():
-        lowered = line.lower()
-        if any(word in lowered for word in FAILURES):
-            raise CharError(f"ngspice: {line.strip()}; see {log}")
-        if "warning" in lowered and not any(known in lowered for known in KNOWN_WARNINGS):
-            raise CharError(f"ngspice: {line.strip()}; see {log}")
 
 
 def characterise(setup, corner, cell, work, pdk_root, slews_ns=None, loads_pf=None):
@@ -166,6 +131,12 @@ def collect(cell, corner, slews_ns, loads_pf, found, folder):
     return table
 
 
+def flop_job(kind):
+    if kind == "delay":
+        return (sequential.characterise_delays,)
+    return (sequential.characterise_constraint, kind)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m char")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -175,6 +146,7 @@ def main(argv=None):
     lib.add_argument("--out", default="build/lib", help="folder of the Liberty files")
     lib.add_argument("--work", default="build/char", help="run folders, one a table")
     lib.add_argument("--jobs", type=int, default=2, help="tables simulated at once")
+    lib.add_argument("--lef", help="folder of the LEF files that give the areas (default build/lef)")
     verilog.arguments(sub.add_parser("verilog", help="write the Verilog models with delays from a Liberty"))
     sub.add_parser("compare", help="largest difference of each table between two Liberty files",
                    add_help=False)
@@ -189,19 +161,30 @@ def main(argv=None):
     try:
         setup, pdk_root = config.for_corners(args.config, args.corner)
         corners = [setup.corners[name] for name in args.corner]
+        flops = [flop for flop in cells.SEQUENTIAL if flop.name in setup.cells]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            # The longest runs go first, so that the workers finish together.
+            flop_jobs = {(corner.name, flop.name, kind): pool.submit(*flop_job(kind), setup, corner, flop, args.work, pdk_root)
+                         for flop in reversed(flops) for kind in ("setup", "hold", "delay", "pulse") for corner in corners}
             jobs = {(corner.name, cell.name): pool.submit(characterise, setup, corner, cell, args.work, pdk_root)
                     for corner in corners for cell in cells.COMBINATIONAL}
             tables = {key: job.result() for key, job in jobs.items()}
+            parts = {key: job.result() for key, job in flop_jobs.items()}
         for table in tables.values():
             print(f"{table.cell.name} at {table.corner.name}: {table.seconds:.1f} s, {table.runs} run(s) "
                   f"of {2 * len(table.slews_ns) * len(table.loads_pf)} points")
+        for corner in corners:
+            for flop in flops:
+                table = sequential.merge([part for key, part in parts.items() if key[:2] == (corner.name, flop.name)])
+                tables[(corner.name, flop.name)] = table
+                times = ", ".join(f"{kind} {seconds:.1f} s ({table.runs[kind]} run(s))" for kind, seconds in table.seconds.items())
+                print(f"{flop.name} at {corner.name}: {times}")
         folder = Path(args.out)
         folder.mkdir(parents=True, exist_ok=True)
         for corner in corners:
-            chosen = [tables[(corner.name, cell.name)] for cell in cells.COMBINATIONAL]
+            chosen = [tables[(corner.name, cell.name)] for cell in cells.COMBINATIONAL + tuple(flops)]
             path = folder / liberty.file_name(corner)
-            path.write_text(liberty.library(corner, chosen, setup, cells.PHYSICAL))
+            path.write_text(liberty.library(corner, chosen, setup, cells.PHYSICAL, args.lef))
             print(f"wrote {path}")
     except CharError as error:
         print(f"char: {error}", file=sys.stderr)

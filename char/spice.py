@@ -1,5 +1,8 @@
+import os
 import re
+import subprocess
 
+from . import cells
 from .errors import CharError
 
 # The kit's combined models, as the sign-off simulations include them
@@ -22,10 +25,53 @@ MODEL_FILES = (
 SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
             "mismatch_factor=1")
 
+# Start-up settings that sign-off's own ngspice runs take. HSPICE compatibility changes how the
+# kit's models are read: at ss it moves a flop's clock-to-Q by 2% and its output transition by 4%.
+STARTUP = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+           "set ngbehavior=hsa")
+
+# Words of an ngspice log that void the whole table
+FAILURES = ("error", "fatal", "timestep too small", "singular", "aborted", "doanalyses")
+
+# The island junctions take the kit's n-well diode with a token area, whose high-injection knee
+# then falls below its floor; it plays no part at reverse bias.
+KNOWN_WARNINGS = ("ikr too small - model effect disabled",)
+
 # Transient accuracy. The sign-off decks run gear at reltol 1e-3; the tables take ten times
 # tighter, so that they sit well inside the 5% that the check allows.
 TRANSIENT = "method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
 
+
+def startup(folder):
+    """Sign-off's start-up settings, for ngspice runs in folder."""
+    (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+
+
+def check_log(lines, log):
+    # A failed tran in a .control block does not stop ngspice, and its message may share a line
+    # with the next output, so every line is searched. ngspice drops a garbled element line with
+    # no more than a warning, so every warning fails too, but for the listed ones.
+    for line in lines:
+        lowered = line.lower()
+        if any(word in lowered for word in FAILURES):
+            raise CharError(f"ngspice: {line.strip()}; see {log}")
+        if "warning" in lowered and not any(known in lowered for known in KNOWN_WARNINGS):
+            raise CharError(f"ngspice: {line.strip()}; see {log}")
+
+
+def run_ngspice(deck, folder, log_name="table.log"):
+    """ngspice in batch mode on a deck in its folder, failing on any error or unknown warning."""
+    log = folder / log_name
+    startup(folder)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise CharError(f"ngspice exited with {result.returncode}; see {log}")
+    check_log(text.splitlines(), log)
+    return text
 
 
 def columns(pins):
@@ -52,12 +98,18 @@ def subcircuit_ports(text, cell):
     return match.group(1).split()
 
 
+def signals(pins):
+    if cells.is_flop(pins):
+        return (pins.clock, pins.data, pins.output)
+    return (pins.input, pins.output)
+
+
 def instance(cell, ports, pins):
     """The cell as xdut, on nodes named as its ports in lower case, as the sign-off decks do."""
     nodes = []
     for port in ports:
         name = port.lower()
-        if port.upper() not in (pins.input, pins.output, "VPWR", "VGND", "VPB", "VNB"):
+        if port.upper() not in (*signals(pins), "VPWR", "VGND", "VPB", "VNB"):
             raise CharError(f"{cell}: port {port} has no place in the bench")
         nodes.append({"vpb": "vpwr", "vnb": "vgnd"}.get(name, name))
     return f"xdut {' '.join(nodes)} {cell}"
@@ -97,4 +149,34 @@ def table_deck(title, corner, options, pdk_root, netlist, cell, pins, fixture, p
         lines.append(f"wrdata {file} {' '.join(columns(pins))}")
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def session_deck(title, corner, options, pdk_root, netlist, cell, fixture, names, ready, transient=TRANSIENT):
+    """A flop on its own sources, for ngspice in pipe mode: the .control block only prepares, and the
+    runs come in on its input."""
+    text = netlist.read_text()
+    clock, data, output = (pin.lower() for pin in signals(cell))
+    lines = header(title, corner, options, pdk_root)
+    lines.append(f".include {netlist}")
+    lines.append(instance(cell.name, subcircuit_ports(text, cell.name), cell))
+    lines += fixture_lines(fixture)
+    lines += [
+        "vvgnd vgnd 0 0",
+        f"vvpwr vpwr 0 {corner.vdd:g}",
+        f"v{clock} {clock} 0 pwl(0 0 1e3 0)",
+        f"v{data} {data} 0 pwl(0 0 1e3 0)",
+        f"cload {output} 0 1f",
+        f".option noinit klu {transient}",
+        ".control",
+        "set num_threads=1",
+        "set noaskquit",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(names)}",
+        f"echo {ready}",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)

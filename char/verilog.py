@@ -33,10 +33,14 @@ def bracket(points, value, name, unit, where):
     return lower, (value - points[lower]) / (points[upper] - points[lower])
 
 
-def interpolate(table, slew, load, where):
+def interpolate(table, slew, load, where, names=("input transition", "load", "pF")):
     where = f"{where} {table.kind}"
-    row, across = bracket(table.index_1, slew, "input transition", "ns", where)
-    column, down = bracket(table.index_2, load, "load", "pF", where)
+    if table.index_2 is None:
+        column, down = bracket(table.index_1, slew, names[0], "ns", where)
+        values = table.values[0]
+        return values[column] * (1 - down) + values[column + 1] * down
+    row, across = bracket(table.index_1, slew, names[0], "ns", where)
+    column, down = bracket(table.index_2, load, names[1], names[2], where)
     values = table.values
     near = values[row][column] * (1 - down) + values[row][column + 1] * down
     far = values[row + 1][column] * (1 - down) + values[row + 1][column + 1] * down
@@ -84,12 +88,13 @@ def delays(arc, load, where):
                   rise, fall, iteration)
 
 
-def figure(value, table, where):
-    """Three decimals, or more where rounding would leave the range of the table's values."""
-    if value < 0:
+def figure(value, table, where, others=()):
+    """Three decimals, or more where rounding would leave the range of the table's values (and of
+    the others', for a figure that stands for several tables)."""
+    if value < 0 and table.kind.startswith("cell_"):
         raise CharError(f"{where}: {table.kind} is negative ({value:.6g} ns), which a specify path "
                         "cannot carry")
-    flat = [number for row in table.values for number in row]
+    flat = [number for found in (table, *others) for row in found.values for number in row]
     for decimals in range(DECIMALS, 10):
         text = f"{value:.{decimals}f}"
         if min(flat) <= float(text) <= max(flat):
@@ -130,6 +135,99 @@ def with_specify(model, block, where):
     return "\n".join(lines[:ends[0]] + block + [""] + lines[ends[0]:]) + "\n"
 
 
+# FLOPS
+
+@dataclass
+class FlopFigures:
+    rise: float             # ns, clock to Q
+    fall: float
+    setup: float
+    hold: float
+    high: float             # least CLK pulse widths
+    low: float
+    clock_rise: float       # transitions that the clock driver gives into CLK and D, ns
+    clock_fall: float
+    data_rise: float
+    data_fall: float
+    text: list              # the figures as written
+
+
+def driven(library, flop, pin, where):
+    """Rise and fall transitions that the clock driver, in front of its own equal stage at its
+    reference load, gives into a pin of the flop."""
+    driver = cells.find(cells.CLOCK_DRIVER)
+    arcs = [arc for arc in library.arcs(driver.name) if (arc.related_pin, arc.output) == (driver.input, driver.output)]
+    if len(arcs) != 1:
+        raise CharError(f"{where}: the library needs one arc of {driver.name}, which drives the flop's "
+                        f"{pin} for its specify figures")
+    arc = arcs[0]
+    where = f"{where} {driver.name} into {pin}"
+    own = delays(arc, driver.reference_load_pf, where)
+    load = library.capacitance(flop.name, pin)
+    rise_slew, fall_slew = (own.input_rise, own.input_fall) if positive(arc, where) else (own.input_fall, own.input_rise)
+    return (interpolate(arc.tables["rise_transition"], rise_slew, load, where),
+            interpolate(arc.tables["fall_transition"], fall_slew, load, where))
+
+
+def one_check(library, flop, timing_type, where):
+    found = [check for check in library.constraints(flop.name) if check.timing_type == timing_type]
+    pins = (flop.clock, flop.clock) if timing_type == "min_pulse_width" else (flop.data, flop.clock)
+    if len(found) != 1 or (found[0].pin, found[0].related_pin) != pins:
+        raise CharError(f"{where}: expected one {timing_type} of {pins[0]} to {pins[1]}, found "
+                        f"{[(check.pin, check.related_pin) for check in found]}")
+    return found[0].tables
+
+
+def flop_figures(library, flop, where):
+    arcs = library.arcs(flop.name)
+    if [(arc.related_pin, arc.output, arc.timing_type) for arc in arcs] != [(flop.clock, flop.output, "rising_edge")]:
+        raise CharError(f"{where}: expected one rising_edge arc from {flop.clock} to {flop.output}, found "
+                        f"{[(arc.related_pin, arc.output, arc.timing_type) for arc in arcs]}")
+    arc = arcs[0]
+    clock_rise, clock_fall = driven(library, flop, flop.clock, where)
+    data_rise, data_fall = driven(library, flop, flop.data, where)
+    load = flop.reference_load_pf
+    rise = interpolate(arc.tables["cell_rise"], clock_rise, load, where)
+    fall = interpolate(arc.tables["cell_fall"], clock_rise, load, where)
+    names = ("D transition", "CLK transition", "ns")
+    limits = {}
+    for timing_type in ("setup_rising", "hold_rising"):
+        tables = one_check(library, flop, timing_type, where)
+        values = [interpolate(tables["rise_constraint"], data_rise, clock_rise, where, names),
+                  interpolate(tables["fall_constraint"], data_fall, clock_rise, where, names)]
+        # The larger of the two D edges, within the range of both tables
+        limits[timing_type] = (max(values), tables["rise_constraint"], [tables["fall_constraint"]])
+    pulse = one_check(library, flop, "min_pulse_width", where)
+    high = interpolate(pulse["rise_constraint"], clock_rise, None, where, ("CLK transition",))
+    low = interpolate(pulse["fall_constraint"], clock_fall, None, where, ("CLK transition",))
+    text = [figure(rise, arc.tables["cell_rise"], where), figure(fall, arc.tables["cell_fall"], where),
+            *(figure(value, table, where, others) for value, table, others in limits.values()),
+            figure(high, pulse["rise_constraint"], where), figure(low, pulse["fall_constraint"], where)]
+    return FlopFigures(rise, fall, limits["setup_rising"][0], limits["hold_rising"][0], high, low,
+                       clock_rise, clock_fall, data_rise, data_fall, text)
+
+
+def flop_specify(library, flop, model):
+    where = f"{library.path}: {flop.name}"
+    for pin in (flop.clock, flop.data, flop.output):
+        if not declares(model, pin):
+            raise CharError(f"{where}: the model of {flop.name} has no port {pin}")
+    found = flop_figures(library, flop, where)
+    rise, fall, setup, hold, high, low = found.text
+    clock, data, output = flop.clock, flop.data, flop.output
+    lines = [
+        "    specify",
+        f"        // at {flop.reference_load_pf:g} pF; {cells.CLOCK_DRIVER} gives {clock} {found.clock_rise:.3f} ns rise, "
+        f"{found.clock_fall:.3f} ns fall and {data} {found.data_rise:.3f} ns rise, {found.data_fall:.3f} ns fall",
+        f"        (posedge {clock} => ({output} +: {data})) = ({rise}, {fall});",
+        f"        $setuphold(posedge {clock}, {data}, {setup}, {hold});",
+        f"        $width(posedge {clock}, {high});",
+        f"        $width(negedge {clock}, {low});",
+        "    endspecify",
+    ]
+    return lines, found
+
+
 def generate(library, name, model, model_name):
     """The model text and the arcs with their delays."""
     title = (f"// Generated by char/verilog.py from {model_name} and the Liberty library "
@@ -139,6 +237,9 @@ def generate(library, name, model, model_name):
         cell = cells.find(name)
     except KeyError:
         cell = None
+    if cell is not None and cells.is_flop(cell):
+        block, found = flop_specify(library, cell, model)
+        return f"{title}\n{with_specify(model, block, model_name)}", found
     if not arcs:
         if cell is not None:
             raise CharError(f"{library.path}: {name} has no timing arcs in library {library.name}")
@@ -158,13 +259,13 @@ def generate(library, name, model, model_name):
 FUNCTIONAL = "cells/{cell}/{cell}.v"
 
 
-def library_cells(path):
+def library_cells(path, pattern=FUNCTIONAL):
     path = Path(path)
     document = config.read_toml(path)
     section = document.get("library", {})
     if "cells" not in section:
         raise CharError(f"{path}: [library] has no cells")
-    return path.resolve().parent.parent, list(section["cells"]), FUNCTIONAL
+    return path.resolve().parent.parent, list(section["cells"]), pattern
 
 
 # COMMAND
@@ -173,13 +274,14 @@ def arguments(parser):
     parser.add_argument("--lib", required=True, help="Liberty file to read the delays from")
     parser.add_argument("--out", required=True, help="folder for the models")
     parser.add_argument("--config", default="signoff/ursa_sc.toml")
+    parser.add_argument("--models", default=FUNCTIONAL, help="functional models, {cell} standing for the cell")
     return parser
 
 
 def run(args):
     try:
         library = liberty_read.read(args.lib)
-        root, names, pattern = library_cells(args.config)
+        root, names, pattern = library_cells(args.config, args.models)
         written = {}
         for name in names:
             model_name = pattern.format(cell=name)
@@ -188,6 +290,10 @@ def run(args):
                 raise CharError(f"{model_name} is missing")
             text, found = generate(library, name, model_path.read_text(), model_name)
             written[name] = text
+            if isinstance(found, FlopFigures):
+                print(f"{name}: CLK to Q ({found.text[0]}, {found.text[1]}) ns, setup {found.text[2]} ns, "
+                      f"hold {found.text[3]} ns, width {found.text[4]} ns high, {found.text[5]} ns low")
+                continue
             for arc, result in found:
                 print(f"{name}: ({arc.related_pin} => {arc.output}) = ({result.rise:.3f}, "
                       f"{result.fall:.3f}) ns, input transitions {result.input_rise:.3f} ns rise, "

@@ -279,3 +279,24 @@ Both runs were at db15ffb, whose tables equal e0153e9's. The plan's budget for c
 is 10 minutes on two cores. An ngspice run must be held to one thread with ``set num_threads=1``
 in its ``.control`` block: without it, two table runs on two cores took 15 s a point instead of
 0.1 s.
+
+Flops
+-----
+
+syncff_1 and sync2_1 are characterised by char/sequential.py into the same Liberty files: an
+``ff`` group, a rising-edge CLK to Q arc over the same load index and the corner's transition
+index, setup and hold of D on a 3 by 3 grid of D and CLK transitions, and the least CLK pulse
+width high and low. Setup, hold and pulse width are the least figures at which the clock-to-Q of
+the edge that shows the bit is at most 10% over its value with D long settled, found by nine
+halvings from two checked ends. The arcs check holds the cell working at each figure and
+disturbed 30% short of it.
+
+Each trial starts from the operating point with the inputs held and stores a first bit with a
+clock edge, as the arcs check's decks do. At one point (ss, 200 ns, 6 fF) the two stimuli gave
+905.6 against 906.0 ns on the fall and 746.6 against 746.2 ns on the rise. All runs take
+sign-off's ngspice start-up settings, whose HSPICE-compatible mode moved the flop tables at ss
+by 2% in delay and 4% in transition.
+
+sync2_1's setup and hold are seen at its Q a cycle later, which shows whether the first stage
+resolved in time but not its push-out (review 46). A run of both corners with the flops took
+231 s on two workers, most of it sync2_1, against 22 s for the combinational cells alone.

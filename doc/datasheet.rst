@@ -666,3 +666,109 @@ These figures are read from the Liberty files that ``make liberty`` wrote at e01
 arcs check of ``signoff run signoff/ursa_sc.toml --only liberty,arcs,logic,rebuilt`` at the
 same commit re-simulated every leakage within 0.7% and every input capacitance inside the
 range of its own runs or within 0.2% of it. The specify delays are interpolated from the tables.
+
+syncff_1 and sync2_1
+====================
+
+syncff_1 is a static master-slave flop, Q = D at the rising edge of CLK, with its own clock
+inverters. Both latches close through clocked inverters, and the slave's pair drives only its
+own feedback and a separate output inverter. sync2_1 holds two syncff_1 in one cell, the first's
+Q on the second's D. syncff_1 is 29 sites wide (13.92 um, 46.35 um2) and sync2_1 58 sites
+(27.84 um, 92.71 um2), against 7.36 x 2.72 um (20.02 um2) for the kit's dfxtp_1 in its own row.
+
+Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff
+run``. The fault that swaps the D and CLK pin labels of syncff_1 in the layout is caught by lvs.
+The cells keep their first latch sizing (n 2 x 1.0 um at L 0.35, one 0.42 um p finger). The
+sizing study in benches/syncff_sizing.py finds a pair of n 2 x 1.3 um at L 0.5 and p 4 x 0.42 um
+with a schematic slave tau of 1.65 us at ss, -40 C, 0.5 V, and the layout is not redrawn for it
+yet (``plan:cell:syncff1_resize``).
+
+Metastability
+-------------
+
+Bench syncff_tau sweeps the data-to-clock offset of each flop, fits clock-to-Q in the region
+where it grows logarithmically to t = t0 + tau ln(Tw / |offset - offset0|), and checks the fit
+against a bisection run that measures the resolution time at offsets falling by decades from
+the metastable one. Figures are the larger of D rising and D falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - syncff_1 tau
+     - syncff_1 Tw
+     - fit against bisection
+     - tau over C/gm
+     - dfxtp_1 tau
+     - dfxtp_1 Tw
+   * - tt, 25 C, 0.5 V
+     - 29.6 ns
+     - 5.14 ns
+     - 3.56%
+     - 0.73
+     - 26.9 us
+     - 12.5 ns
+   * - tt, 25 C, 0.35 V
+     - 258 ns
+     - 19.6 ns
+     - 1.86%
+     - 0.80
+     - 283 us
+     - 3.69 us
+   * - ss, -40 C, 0.5 V
+     - 5.03 us
+     - 6.50 ns
+     - 2.06%
+     - 0.77
+     - not measured
+     -
+   * - ss, -40 C, 0.35 V
+     - 81.4 us
+     - 1.18 us
+     - 1.31%
+     - 0.69
+     - not measured
+     -
+
+The locked row syncff1_tau_fit (at most 10%) holds at every condition. The bisection delays at
+ss, -40 C, 0.5 V, with D rising, are 18.5, 30.2, 41.7 and 52.9 us at offsets of 1, 1e-1, 1e-2
+and 1e-3 of the largest fitted offset. The kit's dfxtp_1 uses standard-threshold devices, so at
+0.5 V it regenerates about a thousand times slower (tau ratio 1.1e-3 at tt, 0.5 V and 9.1e-4 at
+tt, 0.35 V). At ss, -40 C its tau is about 35 of its own clock-to-Q delays, past the bench's run
+length, so it is not measured there and the row syncff1_tau_ratio stays open at ss
+(``ursa_sc:spec:syncff1_tau_ratio``).
+
+Stated rates
+------------
+
+With the receive clock at twice the data rate and one clock period of resolution for each stage
+after the first, MTBF = exp(T/tau) / (Tw fclk fdata). The highest data rates that keep the MTBF
+at ten years or more, from the larger tau and the larger Tw of the drawn syncff_1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - sync2_1
+     - with a third stage
+   * - ss, -40 C, 0.5 V
+     - 5.35 kb/s
+     - 10.0 kb/s
+   * - ss, -40 C, 0.35 V
+     - 0.337 kb/s
+     - 0.630 kb/s
+   * - tt, 25 C, 0.5 V
+     - 607 kb/s
+     - 1161 kb/s
+   * - tt, 25 C, 0.35 V
+     - 77.3 kb/s
+     - 147 kb/s
+
+The rates at ss, -40 C are the ones that link4's specification takes. Tw came out far below the
+plan's estimate of two tau, which lifts the rates, and tau came out about three times the
+plan's schematic probe at ss, which lowers them. The resized pair would lift them again.
+
+All figures in this section come from ``signoff run signoff/ursa_sc.toml --only
+liberty,logic,arcs,rebuilt,spec`` on the tree of the commit that adds these cells, with
+benches/syncff_rates.py for the rates; that run gave the same syncff_tau figures as the full run
+before it.

@@ -58,8 +58,9 @@ The plan went through one review before design work. We carry its nine findings 
        the stated bit times, so the MTBF at the first stated rates came to microseconds.
      - The stated rates follow from tau and Tw at ss, -40 C with an MTBF of at least ten
        years, and are fixed before link4's specification is locked.
-     - bench syncff_tau, link4_prbs MTBF row. Pending: ``ursa_sc:spec:syncff1_tau_fit``,
-       ``plan:cell:syncff_1``.
+     - bench syncff_tau (row syncff1_tau_fit, passing at every condition, and the stated
+       rates it prints), link4_prbs MTBF row. Pending: ``plan:cell:syncff1_resize``,
+       ``plan:bench:link4_prbs``.
    * - 5
      - high
      - CI could not end within 60 minutes on two cores.
@@ -475,3 +476,57 @@ benches and a hand calculation (doc/characterisation.rst, "Characterisation and 
        switched capacitance. The n device's channel charge is not in the hand sum.
      - None; the factor-of-1.5 test still catches a factor of two.
      - benches/rep_inv4_hand.py, tests/test_rep_inv4_hand.py.
+
+Findings of the synchroniser step
+---------------------------------
+
+These came from sizing, drawing and characterising syncff_1 and sync2_1 and from bench
+syncff_tau.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 28 28 31
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 43
+     - high
+     - The drawn syncff_1 regenerates with tau of 5.03 us at ss, -40 C, 0.5 V, three times the
+       plan's schematic probe. Its latch pairs keep their first sizing, and the master latch,
+       which resolves while CLK is high, carries the open slave gate and its wiring.
+     - The sizing study picked n 2 x 1.3 um at L 0.5 and p 4 x 0.42 um (schematic slave tau
+       1.65 us); the layout is to be redrawn for it.
+     - benches/syncff_sizing.py, bench syncff_tau; ``plan:cell:syncff1_resize``.
+   * - 44
+     - medium
+     - The kit's dfxtp_1 cannot be measured at ss, -40 C: its tau is about 35 of its own
+       clock-to-Q delays, past the bench's run length, and at 0.35 V capture and miss alternate
+       near its metastable offset. The ratio row has no figure there.
+     - None yet. At tt the ratio is 1.1e-3 and 9.1e-4.
+     - ``ursa_sc:spec:syncff1_tau_ratio``.
+   * - 45
+     - medium
+     - With the configuration's gmin of 1e-15 S, dfxtp_1's clock-to-Q at ss, 0.35 V came out
+       five times too long, and under sign-off's HSPICE-compatible start-up its calibration
+       stopped with "timestep too small". With normal step control, capture and miss
+       alternated up to 1e-5 time units from the metastable offset.
+     - syncff_tau runs its own options (gmin 1e-19 S, abstol 1e-18, a fixed step of 0.1 time
+       units) and its own empty ngspice start-up, so standalone and sign-off runs agree.
+     - tests/test_syncff_tau.py; bench syncff_tau.
+   * - 46
+     - low
+     - The characteriser's sync2_1 setup and hold are seen at Q a cycle later, which shows only
+       whether the first stage resolved in time, and the arcs check does not simulate them
+       (no allowed input sequence shows them).
+     - None yet; observing the inner net MID would measure them.
+     - tests/test_char_seq.py; arcs check note.
+   * - 47
+     - low
+     - Without sign-off's HSPICE-compatible start-up, the characteriser's flop tables at ss
+       came out 2% fast in delay and 4% in transition, near the 5% bound.
+     - Every characteriser run writes sign-off's start-up settings to its run folder. The
+       combinational tables moved by at most 1.7%.
+     - check arcs (syncff_1 and sync2_1 pass).

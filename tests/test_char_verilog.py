@@ -19,9 +19,19 @@ def arc(library, cell):
     return found[0]
 
 
+# The written libraries hold the combinational cells and the physical ones, so the models are
+# written for those alone, from the repository's functional models.
+WRITTEN_CELLS = ["bsrep_1", "bsrep_4", "rep_inv_4", "tap_1", "fill_1", "fill_2"]
+
+
 def write_models(tmp_path, library, capsys):
     out = tmp_path / "verilog"
-    code = run.main(["verilog", "--lib", str(CASES / library), "--out", str(out), "--config", str(CONFIG)])
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    config = tmp_path / "signoff" / "cells.toml"
+    config.write_text(f"[library]\ncells = {WRITTEN_CELLS!r}\n".replace("'", '"'))
+    if not (tmp_path / "cells").exists():
+        (tmp_path / "cells").symlink_to(CONFIG.parent.parent / "cells")
+    code = run.main(["verilog", "--lib", str(CASES / library), "--out", str(out), "--config", str(config)])
     return code, out, capsys.readouterr()
 
 

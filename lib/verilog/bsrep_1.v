@@ -15,8 +15,8 @@ module bsrep_1 (
     buf (X, A);
 
     specify
-        // at 0.03 pF, input transitions 6.751 ns rise, 11.299 ns fall
-        (A => X) = (15.756, 40.421);
+        // at 0.03 pF, input transitions 6.751 ns rise, 11.297 ns fall
+        (A => X) = (15.756, 40.420);
     endspecify
 
 endmodule
