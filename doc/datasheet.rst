@@ -768,7 +768,5 @@ The rates at ss, -40 C are the ones that link4's specification takes. Tw came ou
 plan's estimate of two tau, which lifts the rates, and tau came out about three times the
 plan's schematic probe at ss, which lowers them. The resized pair would lift them again.
 
-All figures in this section come from ``signoff run signoff/ursa_sc.toml --only
-liberty,logic,arcs,rebuilt,spec`` on the tree of the commit that adds these cells, with
-benches/syncff_rates.py for the rates; that run gave the same syncff_tau figures as the full run
-before it.
+All figures in this section come from ``signoff run signoff/ursa_sc.toml`` at d1b42bd; bench
+syncff_tau prints the rates through benches/syncff_rates.py.
