@@ -1,0 +1,33 @@
+link4 specification plan
+========================
+
+link4 carries four bits over shielded segments and ends in a sync2_1 on each bit, clocked by the
+receive clock at twice the data rate. Its specification is not locked yet. This note holds the
+figures that are fixed for it so far.
+
+Stated rates
+------------
+
+The synchroniser sets the guaranteed data rate at the slow corner. The stated rates are the
+highest data rates at which the MTBF of one bit's synchroniser stays at ten years or more, with
+MTBF = exp(T/tau) / (Tw fclk fdata), fclk = 2 fdata and T one clock period for sync2_1 (two
+for a third stage), at ss, -40 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - sync2_1
+     - with a third stage
+   * - 0.5 V
+     - 5.35 kb/s
+     - 10.0 kb/s
+   * - 0.35 V
+     - 0.337 kb/s
+     - 0.630 kb/s
+
+They come from tau and Tw of the drawn syncff_1 in bench syncff_tau (``signoff run
+signoff/ursa_sc.toml`` at d1b42bd; datasheet, "syncff_1 and sync2_1"). link4_prbs runs the
+link at these rates, and its MTBF row judges them. The resized latch pair
+(``plan:cell:syncff1_resize``) should raise them, and the rates are taken again from its
+figures before the specification is locked.
