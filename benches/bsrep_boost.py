@@ -27,6 +27,14 @@ class BoostError(RuntimeError):
     pass
 
 
+class BalanceError(BoostError):
+    """The charge balance of a side failed; figures holds what was measured without it."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 # WAVEFORM
 def read_wave(path):
     path = Path(path)
@@ -356,12 +364,18 @@ def analyse(folder):
     if header == deck_text:
         raise BoostError("run.sp does not include cells.spice")
     figures = {}
+    unbalanced = []
     for prefix, cell, waves in HALVES:
         try:
             half = analyse_half(folder, header, deck, cell, waves, prefix)
+        except BalanceError as error:
+            half = error.figures
+            unbalanced.append(f"{cell}: {error}")
         except BoostError as error:
             raise BoostError(f"{cell}: {error}") from None
         figures.update({f"{prefix}_{name}": value for name, value in half.items()})
+    if unbalanced:
+        raise BalanceError("; ".join(unbalanced), figures)
     return figures
 
 
@@ -389,56 +403,74 @@ def analyse_half(folder, header, deck, cell, waves, prefix):
         drives[net] = (None, None) if probe is None else (wave["time"], wave[probe])
 
     figures = {"ui_ns": ui * 1e9, "cell_delay_ns": delay * 1e9}
-    sides = {}
-    # A falling input joins G to VBP, a rising one joins G to VBN.
-    for side, edge, lower, rail in (("upper", fall, "vbp", vdd), ("lower", rise, "vbn", 0.0)):
-        joined = {lower, "g"}
-        probe_time = edge["a"] + PROBE_DELAYS * delay
-        window = (edge["start"], probe_time)
-        replay, meters = replay_deck(header, elements, joined, drives, window,
-                                     f"{side} edge replay of the extracted {cell}")
-        output = run_ngspice(replay, folder, f"replay_{prefix}_{side}")
-        charge = charges(output, meters)
-        start = {net: value_at(wave, INNER[net], window[0]) for net in joined | {PLATE}}
-        end = {net: value_at(wave, INNER[net], window[1]) for net in joined | {PLATE}}
-        capacitances = {}
-        for (net, group), part in charge.items():
-            swing = (end[net] - end[PLATE]) - (start[net] - start[PLATE]) if group == "cb" else end[net] - start[net]
-            if abs(swing) < 1e-3 * vdd:
-                raise BoostError(f"{side}: {net} barely moves, so its capacitance is undefined")
-            capacitances[(net, group)] = part["stored"] / swing
-        predicted = predict(start, end[PLATE], capacitances)
-        simulated = end["g"]
-        cb = sum(value for (net, group), value in capacitances.items() if group == "cb")
-        total = sum(capacitances.values())
-        # Stored charge is a function of the end voltages alone, so it is exact however the
-        # replay follows the path. Whatever the joined node does not store was conducted away.
-        # The replay's own conducted charge is not used: a strongly conducting device between
-        # two forced nets turns interpolation error into current.
-        lost = -sum(part["stored"] for part in charge.values())
-        sides[side] = dict(eta=cb / total, error=error_pct(predicted, simulated, rail), cb=cb,
-                           rail=sides_rail(capacitances),
-                           g=capacitances.get(("g", "rest"), 0.0))
-        figures.update({
-            f"{side}_cb_ff": cb * 1e15,
-            f"{side}_cp_ff": (total - cb) * 1e15,
-            f"{side}_c_rail_ff": sides_rail(capacitances) * 1e15,
-            f"{side}_c_g_ff": capacitances.get(("g", "rest"), 0.0) * 1e15,
-            f"{side}_eta": cb / total,
-            f"{side}_g_start_v": start["g"],
-            f"{side}_predicted_v": predicted,
-            f"{side}_simulated_v": simulated,
-            f"{side}_eq2_error_pct": sides[side]["error"],
-            f"{side}_charge_lost_fc": lost * 1e15,
-        })
-
     figures["g_high_vdd"] = value_at(wave, "g", fall["a"] + PROBE_DELAYS * delay) / vdd
     figures["g_depth_vdd"] = -value_at(wave, "g", rise["a"] + PROBE_DELAYS * delay) / vdd
+    figures.update(held_levels(wave, bits, ui, vdd))
+
+    # CHARGE BALANCE OF EACH SIDE
+    # A side whose balance fails loses its own figures only; the G levels above stand.
+    sides = {}
+    unbalanced = []
+    # A falling input joins G to VBP, a rising one joins G to VBN.
+    for side, edge, lower, rail in (("upper", fall, "vbp", vdd), ("lower", rise, "vbn", 0.0)):
+        try:
+            figures.update(balance_side(side, edge, lower, rail, header, elements, drives, wave, delay,
+                                        vdd, folder, prefix, cell, sides))
+        except BoostError as error:
+            unbalanced.append(f"{side}: {error}")
+    if unbalanced:
+        raise BalanceError("; ".join(unbalanced), figures)
+
     high, low = steady_levels(sides["upper"], sides["lower"], vdd)
     figures["g_high_balance_vdd"] = high / vdd
     figures["g_depth_balance_vdd"] = -low / vdd
-    figures.update(held_levels(wave, bits, ui, vdd))
     figures["eq2_error_pct"] = worst_error(sides)
+    return figures
+
+
+def balance_side(side, edge, lower, rail, header, elements, drives, wave, delay, vdd, folder, prefix, cell,
+                 sides):
+    """Charge-balance figures of one side, from a replay of the extracted cell over its edge."""
+    figures = {}
+    joined = {lower, "g"}
+    probe_time = edge["a"] + PROBE_DELAYS * delay
+    window = (edge["start"], probe_time)
+    replay, meters = replay_deck(header, elements, joined, drives, window,
+                                 f"{side} edge replay of the extracted {cell}")
+    output = run_ngspice(replay, folder, f"replay_{prefix}_{side}")
+    charge = charges(output, meters)
+    start = {net: value_at(wave, INNER[net], window[0]) for net in joined | {PLATE}}
+    end = {net: value_at(wave, INNER[net], window[1]) for net in joined | {PLATE}}
+    capacitances = {}
+    for (net, group), part in charge.items():
+        swing = (end[net] - end[PLATE]) - (start[net] - start[PLATE]) if group == "cb" else end[net] - start[net]
+        if abs(swing) < 1e-3 * vdd:
+            raise BoostError(f"{net} barely moves, so its capacitance is undefined")
+        capacitances[(net, group)] = part["stored"] / swing
+    predicted = predict(start, end[PLATE], capacitances)
+    simulated = end["g"]
+    cb = sum(value for (net, group), value in capacitances.items() if group == "cb")
+    total = sum(capacitances.values())
+    # Stored charge is a function of the end voltages alone, so it is exact however the
+    # replay follows the path. Whatever the joined node does not store was conducted away.
+    # The replay's own conducted charge is not used: a strongly conducting device between
+    # two forced nets turns interpolation error into current.
+    lost = -sum(part["stored"] for part in charge.values())
+    sides[side] = dict(eta=cb / total, error=error_pct(predicted, simulated, rail), cb=cb,
+                       rail=sides_rail(capacitances),
+                       g=capacitances.get(("g", "rest"), 0.0))
+    figures.update({
+        f"{side}_cb_ff": cb * 1e15,
+        f"{side}_cp_ff": (total - cb) * 1e15,
+        f"{side}_c_rail_ff": sides_rail(capacitances) * 1e15,
+        f"{side}_c_g_ff": capacitances.get(("g", "rest"), 0.0) * 1e15,
+        f"{side}_eta": cb / total,
+        f"{side}_g_start_v": start["g"],
+        f"{side}_predicted_v": predicted,
+        f"{side}_simulated_v": simulated,
+        f"{side}_eq2_error_pct": sides[side]["error"],
+        f"{side}_charge_lost_fc": lost * 1e15,
+    })
     return figures
 
 
@@ -481,8 +513,13 @@ def main():
     if not folder:
         print("bsrep_boost.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    # Without its charge balance a run still prints the G levels, and the rows of the balance
+    # then fail for want of a figure.
     try:
         figures = analyse(folder)
+    except BalanceError as error:
+        figures = error.figures
+        print(f"bsrep_boost.py: no charge balance, {error}", file=sys.stderr)
     except BoostError as error:
         print(f"bsrep_boost.py: {error}", file=sys.stderr)
         return 1

@@ -322,6 +322,38 @@ def test_a_missing_half_fails(tmp_path, monkeypatch, present, missing):
         boost.analyse(tmp_path)
 
 
+def unbalanced_half(folder, header, deck, cell, waves, prefix):
+    if cell == "bsrep_1":
+        raise boost.BalanceError("upper: the joined node has no capacitance", {"g_high_vdd": 1.1})
+    return {"g_high_vdd": 1.5, "eq2_error_pct": 2.0}
+
+
+def test_a_failed_balance_keeps_the_g_levels_of_both_halves(tmp_path, monkeypatch):
+    monkeypatch.setattr(boost, "analyse_half", unbalanced_half)
+    write(tmp_path / "run.sp", "title\n.include cells.spice\n")
+    with pytest.raises(boost.BalanceError, match="bsrep_1: upper: the joined node") as caught:
+        boost.analyse(tmp_path)
+    assert caught.value.figures == {"bsrep1_g_high_vdd": 1.1, "bsrep4_g_high_vdd": 1.5,
+                                    "bsrep4_eq2_error_pct": 2.0}
+
+
+def test_main_prints_the_g_levels_without_the_balance(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(boost, "analyse_half", unbalanced_half)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path / "run.sp", "title\n.include cells.spice\n")
+    assert boost.main() == 0
+    captured = capsys.readouterr()
+    assert "bsrep1_g_high_vdd = 1.1" in captured.out
+    assert "bsrep1_eq2_error_pct" not in captured.out
+    assert "no charge balance" in captured.err
+
+
+def test_main_fails_on_any_other_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert boost.main() == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_wells_of_each_cell_are_read_by_name(tmp_path):
     deck = write(tmp_path / "run.sp", ".subckt bsrep_1_wells VGND VA VBP\nC1 VA VGND 1f\n.ends\n"
                  ".subckt bsrep_4_wells VGND VA VBP\nC4 VBP VGND 4f\n.ends\n")

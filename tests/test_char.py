@@ -509,6 +509,7 @@ def test_signoff_configuration():
     assert {name: (corner.process, corner.vdd, corner.temp) for name, corner in setup.corners.items()} == {
         "tt_025C_0v50": ("tt", 0.5, 25.0),
         "ss_n40C_0v50": ("ss", 0.5, -40.0),
+        "ff_025C_0v50": ("ff", 0.5, 25.0),
     }
     extracted = REPOSITORY / "build" / "extracted"
     assert setup.netlists == {cell.name: extracted / f"{cell.name}_merged.spice" for cell in cells.COMBINATIONAL}
