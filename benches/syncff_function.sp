@@ -2,9 +2,8 @@ syncff_1 and sync2_1 function, a bit pattern through each flop after extraction
 * Both flops share CLK and D, and each Q drives 5 fF. D changes at every falling CLK edge, half a
 * clock period before the rising edge that samples it.
 
-* The half period is 13 times the longest clock-to-Q of the drawn flop, 75 us at ss, -40 C,
-* 0.35 V. One period serves both supplies: the step follows it, so a run takes as many steps at
-* any period.
+* The half period is ten times the longest clock-to-Q, 100 us at ss, -40 C, 0.35 V. One period
+* serves both supplies: the step follows it, so a run takes as many steps at any period.
 .param half=1m edge=1n
 .param period={2*half}
 

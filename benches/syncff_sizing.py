@@ -20,11 +20,15 @@ CELL = "syncff_1"
 SCHEMATIC = Path("cells/syncff_1/syncff_1.spice")
 PORTS = ("CLK", "D", "VGND", "VPWR", "Q")
 CONDITIONS = (Corner("ss_n40C_0v50", "ss", 0.5, -40), Corner("ss_n40C_0v35", "ss", 0.35, -40),
-              Corner("tt_025C_0v50", "tt", 0.5, 25), Corner("tt_025C_0v35", "tt", 0.35, 25))
+              Corner("tt_025C_0v50", "tt", 0.5, 25), Corner("tt_025C_0v35", "tt", 0.35, 25),
+              Corner("ff_025C_0v50", "ff", 0.5, 25), Corner("ff_025C_0v35", "ff", 0.35, 25))
 # The currents at the trip point fall to picoamperes at ss, -40 C, 0.35 V, and the start offset is
 # a fraction of a millivolt, so abstol and chgtol sit far below both. A tighter reltol keeps the
 # held state of a few cells at ss, -40 C, 0.35 V from converging at all.
 OPTIONS = "gmin=1e-15 abstol=1e-17 chgtol=1e-20 vntol=1e-10 reltol=1e-4 method=gear itl1=500 itl2=200"
+# At ff, 25 C, 0.5 V the first time step fails at a nearly floating node inside a held latch with
+# abstol at 1e-17 A. The currents at ff are a thousand times those at ss, so its runs take 1e-16 A.
+FAST_OPTIONS = OPTIONS.replace("abstol=1e-17", "abstol=1e-16")
 PARALLEL = 2
 CHUNK = 4                      # sizings a run
 
@@ -55,15 +59,16 @@ HOLD = 1e-3                    # conductance that holds each latch before the st
 RELEASE = 1e-3                 # its ramp to zero, as a fraction of the run
 # A first run lasts forty of the plan's probe tau at each condition and lengthens fourfold until
 # every latch resolves
-PROBE_TAU = {"ss_n40C_0v50": 1.6e-6, "ss_n40C_0v35": 25e-6, "tt_025C_0v50": 11e-9, "tt_025C_0v35": 80e-9}
+PROBE_TAU = {"ss_n40C_0v50": 1.6e-6, "ss_n40C_0v35": 25e-6, "tt_025C_0v50": 11e-9, "tt_025C_0v35": 80e-9,
+             "ff_025C_0v50": 3e-9, "ff_025C_0v35": 20e-9}
 FIRST_SPAN = 40
 LENGTHEN = 4
 TRIES = 4
 
 # WHOLE FLOP
 FLOP_BITS = (0, 1, 1, 0, 1, 0, 0, 1)
-FLOP_HALF_PERIOD = {"tt": 250e-9, "ss": 5e-6}
-FLOP_CONDITIONS = ("tt_025C_0v50", "ss_n40C_0v50")
+FLOP_HALF_PERIOD = {"tt": 250e-9, "ss": 5e-6, "ff": 10e-6}
+FLOP_CONDITIONS = ("tt_025C_0v50", "ss_n40C_0v50", "ff_025C_0v35")
 
 # SELECTION
 # The least geometric mean tau at the slow conditions, among sizings whose slave trip point lies
@@ -75,6 +80,10 @@ TRIP_BAND = 0.25                # either side of VDD/2, as a fraction of VDD
 # Least differential that a resolved latch holds at any condition, as a fraction of VDD. Narrow n
 # devices against leaky lvt p devices hold a low level well above ground at tt, 25 C, 0.35 V.
 SWING_LEAST = 0.8
+# At ff, 25 C the lvt p devices at L 0.35 leak about as much as the n devices conduct, so these
+# conditions judge a latch by its levels alone. A latch there must still split both ways and hold
+# SWING_LEAST, but a tau that does not fit does not exclude it.
+LEVEL_CONDITIONS = ("ff_025C_0v50", "ff_025C_0v35")
 
 
 @dataclass(frozen=True)
@@ -141,10 +150,6 @@ def bare(devices):
             for name, nodes, model, parameters in devices]
 
 
-def label(sizing):
-    return sizing.label if sizing else "as drawn"
-
-
 def cell_devices(text):
     body = subcircuit(text, CELL)
     devices = [parse_device(line) for line in body]
@@ -207,7 +212,7 @@ def header(condition, title):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set")
-    return spice.header(title, condition, OPTIONS, root)
+    return spice.header(title, condition, FAST_OPTIONS if condition.process == "ff" else OPTIONS, root)
 
 
 def instances(sizings):
@@ -273,6 +278,8 @@ def regeneration_deck(condition, devices, sizings, trips, stop):
     lines.append(f"vhold hold 0 pwl(0 1 {stop * RELEASE:g} 0)")
     names, vectors = [], []
     for index, sizing, latch in instances(sizings):
+        if (index, latch) not in trips:
+            continue
         one, two = trips[(index, latch)]
         for suffix, sign in (("", 1), ("m", -1)):
             key = f"{index}{latch}{suffix}"
@@ -388,39 +395,52 @@ def study_part(condition, devices, sizings, folder):
     text, vectors = split_deck(condition, devices, sizings)
     run_deck(text, folder / "split", f"split latches at {condition.name}")
     _, columns = read_paired_waves(folder / "split" / "split.txt", vectors)
-    trips = {}
+    trips, found = {}, {}
     for position, (index, sizing, latch) in enumerate(instances(sizings)):
         first, second, current = (columns[vector] for vector in vectors[3 * position:3 * position + 3])
         try:
             trips[(index, latch)] = trip_point(first, second, current)
         except BenchError as error:
-            raise BenchError(f"{label(sizing)} {latch} at {condition.name}: {error}") from None
+            # A latch without a trip point does not split, and it alone goes without a result
+            found[(index, latch)] = f"no trip point: {error}"
+    if not trips:
+        return found
 
+    # Each latch is measured in the first run it resolves in, and only the others run again longer
+    pending = dict(trips)
     stop = FIRST_SPAN * PROBE_TAU[condition.name]
     for _ in range(TRIES):
-        text, names, vectors = regeneration_deck(condition, devices, sizings, trips, stop)
+        text, names, vectors = regeneration_deck(condition, devices, sizings, pending, stop)
         log = run_deck(text, folder / "regen", f"regeneration at {condition.name}")
         if "Transient op started" in log:
             # ngspice falls back to a pseudo-transient whose end is not the held state
             raise BenchError(f"the held state at {condition.name} does not converge")
-        time, deviations = read_deviations(folder / "regen" / "regen.txt", names, vectors, trips)
-        if all(resolved(values, condition.vdd) for values in deviations.values()):
+        time, deviations = read_deviations(folder / "regen" / "regen.txt", names, vectors, pending)
+        settled = [key for key in pending if all(resolved(deviations[f"x{key[0]}{key[1]}{suffix}"], condition.vdd)
+                                                 for suffix in ("", "m"))]
+        for key, tau in latch_taus(time, deviations, settled).items():
+            instance = f"x{key[0]}{key[1]}"
+            found[key] = latch_result(condition, tau, deviations[instance], deviations[instance + "m"], trips[key])
+            del pending[key]
+        if not pending:
             break
         stop *= LENGTHEN
-    else:
-        raise BenchError(f"some latch does not resolve within {stop / LENGTHEN:g} s at {condition.name}")
-
-    keys = [(index, latch) for index, _, latch in instances(sizings)]
-    found = {}
-    for key, tau in latch_taus(time, deviations, keys).items():
-        if isinstance(tau, str):
-            found[key] = tau
-            continue
-        one, two = trips[key]
-        instance = f"x{key[0]}{key[1]}"
-        swing = min(abs(deviations[name][-1] + one - two) for name in (instance, instance + "m")) / condition.vdd
-        found[key] = (tau, one, two, swing)
+    found.update({key: f"does not resolve within {stop / LENGTHEN:g} s" for key in pending})
     return found
+
+
+def latch_result(condition, tau, plus, minus, trip):
+    """tau, both trip point nodes and the least swing of one latch, or the reason it has none. At a
+    level condition a latch that splits is measured even where its tau does not fit, and the fit's
+    failure then stands in place of tau."""
+    if isinstance(tau, str):
+        if condition.name not in LEVEL_CONDITIONS:
+            return tau
+        if plus[-1] * minus[-1] >= 0:
+            return "both starts resolve to the same side, so the latch does not split"
+    one, two = trip
+    swing = min(abs(values[-1] + one - two) for values in (plus, minus)) / condition.vdd
+    return (tau, one, two, swing)
 
 
 def choose(rows):
@@ -429,7 +449,8 @@ def choose(rows):
     levels everywhere. rows maps a sizing's name to {condition: (tau, trip, vdd, swing)}."""
     fitting = {}
     for name, conditions in rows.items():
-        missing = [condition for condition in SELECT_CONDITIONS + TRIP_CONDITIONS if condition not in conditions]
+        missing = [condition for condition in SELECT_CONDITIONS + TRIP_CONDITIONS + LEVEL_CONDITIONS
+                   if condition not in conditions]
         if missing:
             raise BenchError(f"{name} has no figure at {', '.join(missing)}")
         if all(abs(conditions[condition][1] / conditions[condition][2] - 0.5) <= TRIP_BAND
@@ -469,26 +490,35 @@ def length_grid():
                 sizings.append(Sizing(n_width, n_fingers, 0.42, p_fingers, n_length=n_length))
     sizings.append(Sizing(1.3, 1, 0.42, 2, n_length=0.5, p_length=0.5))
     sizings.append(Sizing(1.3, 1, 0.42, 3, n_length=0.75, p_length=0.5))
+
+    # The drawn pair and its neighbours, whose lvt p devices leak less at ff
+    for p_length in (0.35, 0.4):
+        for n_width in (1.0, 1.3):
+            sizings.append(Sizing(n_width, 2, 0.42, 1, n_length=0.55, p_length=p_length))
+    sizings.append(Sizing(1.3, 2, 0.42, 4, n_length=0.5, p_length=0.4))
     return sizings
 
 
 def table(names, results):
     heads = [f"{latch} tau {condition.name}" for latch in ("slave", "master") for condition in CONDITIONS]
-    heads += [f"slave trip {condition.name}" for condition in CONDITIONS] + ["least swing"]
+    heads += [f"slave trip {condition.name}" for condition in CONDITIONS]
+    heads += [f"least swing {condition.name}" for condition in CONDITIONS]
     lines = ["| sizing | " + " | ".join(heads) + " |", "|---" * (1 + len(heads)) + "|"]
     for index, name in enumerate(names):
         cells = [name]
         for latch in ("slave", "master"):
             for condition in CONDITIONS:
                 value = results[condition.name][(index, latch)]
-                cells.append("fails" if isinstance(value, str) else f"{1e9 * value[0]:.4g} ns")
+                cells.append("fails" if isinstance(value, str) else
+                             "no fit" if isinstance(value[0], str) else f"{1e9 * value[0]:.4g} ns")
         for condition in CONDITIONS:
             value = results[condition.name][(index, "slave")]
             cells.append("fails" if isinstance(value, str) else
                          f"{value[1] / condition.vdd:.3f}/{value[2] / condition.vdd:.3f} VDD")
-        swings = [value[3] for condition in CONDITIONS for latch in ("slave", "master")
-                  for value in [results[condition.name][(index, latch)]] if not isinstance(value, str)]
-        cells.append(f"{min(swings):.3f} VDD" if swings else "fails")
+        for condition in CONDITIONS:
+            values = [results[condition.name][(index, latch)] for latch in ("slave", "master")]
+            cells.append("fails" if any(isinstance(value, str) for value in values) else
+                         f"{min(value[3] for value in values):.3f} VDD")
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -499,6 +529,16 @@ def failures(names, results):
         for (index, latch), value in sorted(results[condition.name].items()):
             if isinstance(value, str):
                 found.append(f"{names[index]} {latch} at {condition.name}: {value}")
+    return found
+
+
+def unfitted(names, results):
+    """Latches that split and were measured at a level condition but whose tau did not fit."""
+    found = []
+    for condition in CONDITIONS:
+        for (index, latch), value in sorted(results[condition.name].items()):
+            if not isinstance(value, str) and isinstance(value[0], str):
+                found.append(f"{names[index]} {latch} at {condition.name}, levels only: {value[0]}")
     return found
 
 
@@ -561,7 +601,10 @@ def flop_run(condition, schematic, work):
     folder = work / condition.name
     run_deck(flop_deck(condition, schematic, half_period), folder, f"whole flop at {condition.name}")
     time, columns = read_paired_waves(folder / "flop.txt", ["clk", "d", "q"])
-    return flop_check(time, columns["clk"], columns["d"], columns["q"], condition.vdd)
+    try:
+        return flop_check(time, columns["clk"], columns["d"], columns["q"], condition.vdd)
+    except BenchError as error:
+        raise BenchError(f"whole flop at {condition.name}: {error}") from None
 
 
 def main(arguments=None):
@@ -612,6 +655,8 @@ def main(arguments=None):
     print(table(names, results))
     missed = failures(names, results)
     for line in missed:
+        print(f"syncff_sizing: {line}", file=sys.stderr)
+    for line in unfitted(names, results):
         print(f"syncff_sizing: {line}", file=sys.stderr)
     if options.mode == "sweep":
         failed = {index for condition in CONDITIONS

@@ -199,15 +199,12 @@ proc syncff::place {} {
                 }
             }
             gate {
+                # a column is as wide as its longer finger
                 set l 0.0
                 foreach row {n p} {
                     set token [dict get $item $row]
                     if {[syncff::is_device $token]} {
-                        set size [syncff::device $token]
-                        if {$l > 0 && abs([lindex $size 1] - $l) > 1e-6} {
-                            error "syncff: gate [dict get $item name] joins two lengths"
-                        }
-                        set l [lindex $size 1]
+                        set l [expr {max($l, [lindex [syncff::device $token] 1])}]
                     }
                 }
                 if {$l == 0} {
@@ -267,6 +264,11 @@ proc syncff::finger_width {row i} {
         return [lindex [syncff::device $token] 0]
     }
     return ""
+}
+
+proc syncff::finger_length {row i} {
+    variable items
+    return [lindex [syncff::device [dict get [lindex $items $i] $row]] 1]
 }
 
 # Widths of the nearest fingers left and right of item i along its strip of row
@@ -336,8 +338,15 @@ proc syncff::diffusion {} {
             set x0 [dict get $item x0]
             set x1 [dict get $item x1]
             if {[dict get $item kind] eq "gate" && [syncff::is_device $token]} {
+                # A shorter finger than its column's stands in the middle, with source and drain
+                # diffusion filling the column on either side.
                 lassign [syncff::span $row [syncff::finger_width $row $i]] y0 y1
-                syncff::rect $fet $x0 $y0 $x1 $y1
+                set inset [ursa::ongrid [expr {([dict get $item l] - [syncff::finger_length $row $i]) / 2.0}]]
+                syncff::rect $fet [expr {$x0 + $inset}] $y0 [expr {$x1 - $inset}] $y1
+                if {$inset > 0} {
+                    syncff::rect $diff $x0 $y0 [expr {$x0 + $inset}] $y1
+                    syncff::rect $diff [expr {$x1 - $inset}] $y0 $x1 $y1
+                }
                 continue
             }
             # A strip ends 0.06 past the contact of its last slot.
@@ -403,10 +412,35 @@ proc syncff::poly {} {
             syncff::reach $name [expr {$y1 + $::ursa::poly_endcap}]
         }
     }
-    foreach item $items {
+    # Over a finger shorter than its column the bar narrows to the finger's length, from one
+    # end cap to the other, so that the wider poly stays an end cap clear of the fill diffusion.
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
         if {[dict get $item kind] ne "gate"} continue
         lassign [dict get $item reach] y0 y1
-        syncff::rect poly [dict get $item x0] $y0 [dict get $item x1] $y1
+        set x0 [dict get $item x0]
+        set x1 [dict get $item x1]
+        set narrow {}
+        foreach row {n p} {
+            if {![syncff::is_device [dict get $item $row]]} continue
+            set inset [ursa::ongrid [expr {([dict get $item l] - [syncff::finger_length $row $i]) / 2.0}]]
+            if {$inset <= 0} continue
+            lassign [syncff::span $row [syncff::finger_width $row $i]] low high
+            lappend narrow [list [expr {$low - $::ursa::poly_endcap}] [expr {$high + $::ursa::poly_endcap}] $inset]
+        }
+        set from $y0
+        foreach part [lsort -real -index 0 $narrow] {
+            lassign $part low high inset
+            if {$low > $from} {
+                syncff::rect poly $x0 $from $x1 $low
+            }
+            syncff::rect poly [expr {$x0 + $inset}] [expr {max($low, $y0)}] [expr {$x1 - $inset}] [expr {min($high, $y1)}]
+            set from [expr {max($from, $high)}]
+        }
+        if {$from < $y1} {
+            syncff::rect poly $x0 $from $x1 $y1
+        }
     }
 }
 
@@ -826,31 +860,47 @@ proc syncff::flop {schematic size_table at net_map} {
 }
 
 # CELLS
-# syncff_1 is one flop; sync2_1 is two, the first's Q on the second's D, sharing CLK on track 2.
+# syncff_1 is one flop and a well tap; sync2_1 is two of each, the first's Q on the second's D,
+# sharing CLK on track 2. A flop is wider than the 15 um tap reach, so two flops side by side
+# between a row's taps would leave diffusion out of reach at their shared edge; each flop
+# therefore brings its own tap.
 proc syncff::cell {name sizes} {
     set schematic cells/syncff_1/syncff_1.spice
     set keepout [ursa::get keepout.diff_side]
     set site [ursa::get site.width]
+    set tap_width [expr {[ursa::get tap.sites] * $site}]
     ursa::begin $name
     ursa::ports {{CLK signal input} {D signal input} {VGND ground bidirectional} {VPWR power bidirectional} {Q signal output}}
-    if {$name eq "syncff_1"} {
-        set flop [syncff::flop $schematic $sizes 0.0 [dict create CLK CLK D D Q Q prefix ""]]
-        set pins [list D 4 [dict get $flop d] CLK 2 [dict get $flop clk_pin] Q 6 [dict get $flop q]]
-        ursa::connect Q 6 [dict get $flop q]
-        set right [dict get $flop right]
-    } else {
-        set first [syncff::flop $schematic $sizes 0.0 [dict create CLK CLK D D Q MID prefix first_]]
-        set at [expr {ceil(([dict get $first right] + $keepout) / $site - 1e-9) * $site}]
-        set second [syncff::flop $schematic $sizes $at [dict create CLK CLK D MID Q Q prefix second_]]
-        syncff::link $first $second
-        set pins [list D 4 [dict get $first d] CLK 2 [dict get $first clk_pin] Q 6 [dict get $second q]]
-        ursa::connect Q 6 [dict get $second q]
-        set right [dict get $second right]
+    set holes {}
+    set at 0.0
+    set flops {}
+    set count [expr {$name eq "syncff_1" ? 1 : 2}]
+    for {set index 0} {$index < $count} {incr index} {
+        if {$count == 1} {
+            set map [dict create CLK CLK D D Q Q prefix ""]
+        } elseif {$index == 0} {
+            set map [dict create CLK CLK D D Q MID prefix first_]
+        } else {
+            set map [dict create CLK CLK D MID Q Q prefix second_]
+        }
+        set flop [syncff::flop $schematic $sizes $at $map]
+        lappend flops $flop
+        set tap_at [expr {ceil(([dict get $flop right] + $keepout) / $site - 1e-9) * $site}]
+        set holes [concat $holes [ursa::well_taps [expr {$tap_at + $tap_width / 2.0}]]]
+        set at [expr {$tap_at + $tap_width}]
     }
-    ursa::frame [expr {int(ceil(($right + $keepout) / $site - 1e-9))}]
+    set first [lindex $flops 0]
+    set last [lindex $flops end]
+    if {$count == 2} {
+        syncff::link $first $last
+    }
+    set pins [list D 4 [dict get $first d] CLK 2 [dict get $first clk_pin] Q 6 [dict get $last q]]
+    ursa::connect Q 6 [dict get $last q]
+
+    ursa::frame [expr {int(round($at / $site))}]
     ursa::rails
     ursa::nwell
-    ursa::implants
+    ursa::implants $holes
     ursa::lvtn
     ursa::marker
     foreach {net track x} $pins {

@@ -193,6 +193,128 @@ def test_sides_apart_just_past_the_agreement(first, second):
         sizing.mirrored_tau(times, plus, minus, agreement=half_gap * 0.99)
 
 
+# LEVEL CONDITIONS
+
+SS, FF = (next(condition for condition in sizing.CONDITIONS if condition.name == name)
+          for name in ("ss_n40C_0v50", "ff_025C_0v35"))
+LEVEL_TRIP = (0.2, 0.201)
+
+
+def test_ff_latch_without_a_fit_keeps_its_levels():
+    times = uniform(4000, 40 * TAU)
+    result = sizing.latch_result(FF, "ln|deviation| departs 0.03", growth(times, ceiling=0.3),
+                                 growth(times, sign=-1, ceiling=0.3), LEVEL_TRIP)
+    assert result[0] == "ln|deviation| departs 0.03" and result[1:3] == LEVEL_TRIP
+    assert result[3] == pytest.approx((0.3 - 0.001) / 0.35)
+
+
+def test_ss_latch_without_a_fit_fails():
+    times = uniform(4000, 40 * TAU)
+    result = sizing.latch_result(SS, "ln|deviation| departs 0.03", growth(times), growth(times, sign=-1), TRIP)
+    assert result == "ln|deviation| departs 0.03"
+
+
+def test_ff_latch_that_does_not_split_fails():
+    times = uniform(4000, 40 * TAU)
+    result = sizing.latch_result(FF, "both starts resolve to the same side", growth(times, ceiling=0.3),
+                                 growth(times, ceiling=0.3), LEVEL_TRIP)
+    assert result == "both starts resolve to the same side, so the latch does not split"
+
+
+@pytest.mark.parametrize("high, low", [(0.3, 0.29), (0.29, 0.3)])
+def test_swing_is_the_lesser_start(high, low):
+    times = uniform(4000, 40 * TAU)
+    plus, minus = growth(times, ceiling=high), growth(times, sign=-1, ceiling=low)
+    result = sizing.latch_result(FF, 1e-8, plus, minus, (0.2, 0.2))
+    assert result == (1e-8, 0.2, 0.2, pytest.approx(0.29 / 0.35))
+
+
+# STUDY RUNS
+
+def fake_ngspice(monkeypatch, no_trip=(), stuck=(), garbled=False):
+    """An ngspice stand-in: every latch trips at a differential of -1 mV, save those in no_trip,
+    whose current never crosses zero, and regenerates with the probe tau to 0.9 VDD, save those in
+    stuck, which stop 20 mV from the trip point. Returns the decks run."""
+    monkeypatch.setenv("PDK_ROOT", "pdk")
+    decks = []
+
+    def run(text, folder, what):
+        folder.mkdir(parents=True, exist_ok=True)
+        decks.append(text)
+        vectors = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+        rows = []
+        if folder.name == "split":
+            for step in range(501):
+                forced = -sizing.SPLIT_SPAN + step * sizing.SPLIT_STEP
+                row = []
+                for vector in vectors:
+                    key = vector[3:-1]
+                    zero = -0.2 if vector.startswith("i(") and key[1:] in no_trip else -1e-3
+                    value = (1e-9 * (forced - zero) if vector.startswith("i(") else
+                             0.3 + forced / 2 if vector.startswith("v(a") else 0.3 - forced / 2)
+                    row += [forced, value]
+                rows.append(row)
+            name = "split.txt"
+        else:
+            stop = float(next(line for line in text.splitlines() if line.startswith("tran")).split()[2])
+            vdd = float(next(line for line in text.splitlines() if line.startswith("vvpwr")).split()[-1])
+            for moment in uniform(sizing.SAMPLES + 1, stop):
+                row = []
+                for vector in vectors:
+                    sign = -1 if vector.endswith("m)") else 1
+                    ceiling = 0.02 if vector[3:-1].rstrip("m") in stuck else 0.9 * vdd
+                    difference = -1e-3 + sign * min(sizing.OFFSET * math.exp(sizing.FIRST_SPAN * moment / stop),
+                                                   ceiling)
+                    row += [moment, 0.3 + difference / 2 if vector.startswith("v(a") else 0.3 - difference / 2]
+                rows.append(row)
+            name = "regen.txt"
+        lines = [" ".join(f"{value:.12e}" for value in row) for row in rows]
+        if garbled:
+            lines[3] = lines[3].replace("e", "x", 1)
+        (folder / name).write_text("\n".join(lines) + "\n")
+        return ""
+
+    monkeypatch.setattr(sizing, "run_deck", run)
+    return decks
+
+
+def test_latch_without_a_trip_point_fails_alone(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, no_trip={"0slave"})
+    devices = sizing.cell_devices((ROOT / sizing.SCHEMATIC).read_text())
+    found = sizing.study(FF, devices, [sizing.Sizing(1.0, 2, 0.42, 1), sizing.Sizing(1.3, 2, 0.42, 1)], tmp_path)
+    assert found[(0, "slave")].startswith("no trip point: the current that splits the latch rises through zero 0")
+    for key in ((0, "master"), (1, "slave"), (1, "master")):
+        assert found[key][0] == pytest.approx(sizing.PROBE_TAU[FF.name], rel=0.01)
+        assert found[key][3] == pytest.approx(0.9 - 1e-3 / FF.vdd, rel=1e-6)
+    assert "\nx0slave " not in decks[-1] and "\nx0master " in decks[-1]
+
+
+def test_latch_that_does_not_resolve_fails_alone(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, stuck={"1master"})
+    devices = sizing.cell_devices((ROOT / sizing.SCHEMATIC).read_text())
+    found = sizing.study(FF, devices, [sizing.Sizing(1.0, 2, 0.42, 1), sizing.Sizing(1.3, 2, 0.42, 1)], tmp_path)
+    longest = sizing.FIRST_SPAN * sizing.PROBE_TAU[FF.name] * sizing.LENGTHEN ** (sizing.TRIES - 1)
+    assert found[(1, "master")] == f"does not resolve within {longest:g} s"
+    for key in ((0, "slave"), (0, "master"), (1, "slave")):
+        assert found[key][0] == pytest.approx(sizing.PROBE_TAU[FF.name], rel=0.01)
+    assert len(decks) == 1 + sizing.TRIES
+    assert "\nx1master " in decks[-1] and "\nx1slave " not in decks[-1] and "\nx0master " not in decks[-1]
+
+
+def test_garbled_split_output_fails_its_run(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, garbled=True)
+    devices = sizing.cell_devices((ROOT / sizing.SCHEMATIC).read_text())
+    found = sizing.study(SS, devices, [sizing.Sizing(1.0, 2, 0.42, 1), sizing.Sizing(1.3, 2, 0.42, 1)], tmp_path)
+    assert len(found) == 4 and all("not a number" in value for value in found.values())
+
+
+@pytest.mark.parametrize("condition, abstol", [(SS, "abstol=1e-17"), (FF, "abstol=1e-16")])
+def test_ff_runs_take_their_own_abstol(monkeypatch, condition, abstol):
+    monkeypatch.setenv("PDK_ROOT", "pdk")
+    options = next(line for line in sizing.header(condition, "probe") if line.startswith(".option"))
+    assert f" {abstol} " in options and "reltol=1e-4" in options
+
+
 # TRIP POINT
 
 def split_sweep(zero=-1.9e-3, glitch=None):
@@ -235,7 +357,8 @@ def rows(taus, trips=None, swings=None):
     trips, swings = trips or {}, swings or {}
     return {label: {name: (tau * scale, trips.get(label, 0.6) * vdd, vdd, swings.get(label, 1.0))
                     for name, vdd, scale in (("ss_n40C_0v50", 0.5, 1.0), ("ss_n40C_0v35", 0.35, 16.0),
-                                             ("tt_025C_0v50", 0.5, 0.007), ("tt_025C_0v35", 0.35, 0.05))}
+                                             ("tt_025C_0v50", 0.5, 0.007), ("tt_025C_0v35", 0.35, 0.05),
+                                             ("ff_025C_0v50", 0.5, 0.002), ("ff_025C_0v35", 0.35, 0.013))}
             for label, tau in taus.items()}
 
 
@@ -261,12 +384,31 @@ def test_no_sizing_in_the_band_fails():
         sizing.choose(rows({"a": 2.7e-6}, {"a": 0.95}))
 
 
-@pytest.mark.parametrize("condition", ["ss_n40C_0v35", "tt_025C_0v50"])
+@pytest.mark.parametrize("condition", ["ss_n40C_0v35", "tt_025C_0v50", "ff_025C_0v35"])
 def test_missing_condition_fails(condition):
     table = rows({"a": 2.7e-6})
     del table["a"][condition]
     with pytest.raises(BenchError, match=f"a has no figure at {condition}"):
         sizing.choose(table)
+
+
+@pytest.mark.parametrize("condition", sizing.LEVEL_CONDITIONS)
+def test_swing_at_ff_just_short_of_the_least_is_not_chosen(condition):
+    for swing, wanted in ((sizing.SWING_LEAST - 1e-4, "b"), (sizing.SWING_LEAST + 1e-4, "a")):
+        table = rows({"a": 2.7e-6, "b": 2.9e-6})
+        tau, trip, vdd, _ = table["a"][condition]
+        table["a"][condition] = (tau, trip, vdd, swing)
+        assert sizing.choose(table) == wanted
+
+
+@pytest.mark.parametrize("first, second, wanted", [(2.7e-6, 2.9e-6, "a"), (2.9e-6, 2.7e-6, "b")])
+def test_tau_at_ff_takes_no_part_in_the_choice(first, second, wanted):
+    table = rows({"a": first, "b": second})
+    table["a"]["ff_025C_0v50"] = (10 * second, *table["a"]["ff_025C_0v50"][1:])
+    table["b"]["ff_025C_0v50"] = (10 * first, *table["b"]["ff_025C_0v50"][1:])
+    unfitted = ("ln|deviation| departs 0.03 from a straight line", *table[wanted]["ff_025C_0v35"][1:])
+    table[wanted]["ff_025C_0v35"] = unfitted
+    assert sizing.choose(table) == wanted
 
 
 def test_trip_point_at_0v35_does_not_exclude():
@@ -318,6 +460,16 @@ def test_sizing_reaches_both_latches_and_nothing_else():
     assert " m=3 " not in lines["XMNQ"] and " m=3 " not in lines["XMNT"]
 
 
+def test_length_grid_holds_the_ff_mend_and_its_neighbours():
+    sizings = sizing.length_grid()
+    labels = [entry.label for entry in sizings]
+    assert len(set(labels)) == len(labels)
+    for wanted in (sizing.Sizing(1.0, 2, 0.42, 1, n_length=0.55), sizing.Sizing(1.3, 2, 0.42, 1, n_length=0.55),
+                   sizing.Sizing(1.0, 2, 0.42, 1, n_length=0.55, p_length=0.4)):
+        assert wanted in sizings
+    assert "n2x1_p1x0p42_nl0p55_pl0p4" in labels
+
+
 def test_gate_form_joins_the_feedback_through_a_gate():
     devices = sizing.cell_devices((ROOT / sizing.SCHEMATIC).read_text())
     text = sizing.variant(devices, sizing.Sizing(1.3, 1, 0.42, 1, feedback="gate"), "probe")
@@ -349,6 +501,14 @@ def flop_waves(late=None, wrong=None):
     return times, clock, data, output
 
 
+def test_every_condition_has_a_probe_tau_and_every_flop_condition_a_half_period():
+    names = {condition.name: condition for condition in sizing.CONDITIONS}
+    assert set(sizing.PROBE_TAU) == set(names)
+    assert all(names[name].process in sizing.FLOP_HALF_PERIOD for name in sizing.FLOP_CONDITIONS)
+    assert set(sizing.LEVEL_CONDITIONS) <= set(names)
+    assert not set(sizing.LEVEL_CONDITIONS) & set(sizing.SELECT_CONDITIONS)
+
+
 def test_flop_following_d_passes():
     times, clock, data, output = flop_waves()
     edges, delay = sizing.flop_check(times, clock, data, output, VDD)
@@ -367,6 +527,22 @@ def test_flop_changing_at_a_falling_edge_fails():
         sizing.flop_check(times, clock, data, output, VDD)
 
 
+def test_flop_failure_names_its_condition(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "pdk")
+    times, clock, data, output = flop_waves(wrong=3)
+
+    def run(text, folder, what):
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = [f"{moment:.9e} {a:.6e} {moment:.9e} {b:.6e} {moment:.9e} {c:.6e}"
+                for moment, a, b, c in zip(times, clock, data, output)]
+        (folder / "flop.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(sizing, "run_deck", run)
+    condition = next(condition for condition in sizing.CONDITIONS if condition.name == "ff_025C_0v50")
+    with pytest.raises(BenchError, match="whole flop at ff_025C_0v50: Q is .* after rising edge 4"):
+        sizing.flop_run(condition, Path("syncff_1.spice"), tmp_path)
+
+
 # REPORT
 
 def test_failed_run_is_listed_and_shown():
@@ -377,7 +553,21 @@ def test_failed_run_is_listed_and_shown():
     names = ["n1x1p3_p1x0p42", "n2x1p3_p1x0p42"]
     lines = sizing.table(names, results).splitlines()
     assert "fails" not in lines[2] and lines[2].endswith("| 0.980 VDD |")
-    assert lines[3].count("fails") == 3 * len(sizing.CONDITIONS) + 1
+    assert lines[3].count("fails") == 4 * len(sizing.CONDITIONS)
     missed = sizing.failures(names, results)
     assert len(missed) == 2 * len(sizing.CONDITIONS)
     assert missed[0].startswith("n2x1p3_p1x0p42 master at ss_n40C_0v50: the deviation never grows")
+
+
+@pytest.mark.parametrize("slave, master", [(0.99, 0.82), (0.82, 0.99)])
+def test_ff_latch_without_a_fit_is_shown_and_listed(slave, master):
+    results = {condition.name: {(0, "slave"): (2.7e-6, 0.31, 0.32, 0.99), (0, "master"): (3e-6, 0.31, 0.32, 0.99)}
+               for condition in sizing.CONDITIONS}
+    results["ff_025C_0v35"] = {(0, "slave"): ("tau is 1e-08 s from one side", 0.3, 0.301, slave),
+                               (0, "master"): (6e-8, 0.3, 0.301, master)}
+    lines = sizing.table(["n2x1_p1x0p42_nl0p5"], results).splitlines()
+    cells = [cell.strip() for cell in lines[2].strip("|").split("|")]
+    assert cells.count("no fit") == 1 and cells[-1] == "0.820 VDD" and cells[-2] == "0.990 VDD"
+    assert "fails" not in lines[2] and sizing.failures(["n2x1_p1x0p42_nl0p5"], results) == []
+    assert sizing.unfitted(["n2x1_p1x0p42_nl0p5"], results) == [
+        "n2x1_p1x0p42_nl0p5 slave at ff_025C_0v35, levels only: tau is 1e-08 s from one side"]

@@ -1,5 +1,6 @@
 import math
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -278,15 +279,24 @@ def test_garbled_admittance_fails():
         bench.latch_tau(CASES / "garbled_admittance.txt", 1e5)
 
 
-@pytest.mark.parametrize("ratio", [1.49, 1 / 1.49])
-def test_hand_check_just_inside_the_limit(ratio):
+@pytest.mark.parametrize("ratio", [1.51, 1 / 1.51, 1.49, 1 / 1.49])
+def test_hand_ratio_is_printed_either_side_of_the_bound(ratio):
     assert bench.hand_ratio(ratio * 1e-8, 1e-8, "syncff_1") == pytest.approx(ratio)
 
 
-@pytest.mark.parametrize("ratio", [1.51, 1 / 1.51])
-def test_hand_check_just_past_the_limit_fails(ratio):
-    with pytest.raises(BenchError, match="beyond a factor of 1.5"):
-        bench.hand_ratio(ratio * 1e-8, 1e-8, "syncff_1")
+@pytest.mark.parametrize("tau, hand", [(1e-8, 0.0), (0.0, 1e-8), (-1e-8, 1e-8), (math.nan, 1e-8), (1e-8, math.inf)])
+def test_hand_ratio_of_a_bad_figure_fails(tau, hand):
+    with pytest.raises(BenchError, match="must both be positive"):
+        bench.hand_ratio(tau, hand, "syncff_1")
+
+
+def test_configuration_bounds_the_hand_ratio_to_a_factor_of_one_and_a_half():
+    rows = tomllib.loads((ROOT / "signoff" / "ursa_sc.toml").read_text())["spec"]
+    row = next(row for row in rows if row["figure"] == "syncff_tau.syncff1_tau_gm_ratio")
+    assert not row.get("stretch", False)
+    assert 1 / 1.5 <= row["min"] <= 0.667
+    assert row["max"] == 1.5
+    assert row["at"] == {"vdd": [0.5, 0.35]}
 
 
 def trip_curve(path, zeros):

@@ -24,11 +24,11 @@ module sync2_1 (
     assign Q = second;
 
     specify
-        // at 0.03 pF; bsrep_1 gives CLK 3.531 ns rise, 6.637 ns fall and D 1.842 ns rise, 4.191 ns fall
-        (posedge CLK => (Q +: D)) = (48.543, 75.338);
-        $setuphold(posedge CLK, D, 23.102, 15.887);
-        $width(posedge CLK, 29.933);
-        $width(negedge CLK, 31.447);
+        // at 0.03 pF; bsrep_1 gives CLK 4.056 ns rise, 7.411 ns fall and D 2.049 ns rise, 4.487 ns fall
+        (posedge CLK => (Q +: D)) = (87.583, 94.936);
+        $setuphold(posedge CLK, D, 22.517, 8.740);
+        $width(posedge CLK, 43.014);
+        $width(negedge CLK, 66.179);
     endspecify
 
 endmodule

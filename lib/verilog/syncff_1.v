@@ -21,11 +21,11 @@ module syncff_1 (
     assign Q = state;
 
     specify
-        // at 0.03 pF; bsrep_1 gives CLK 2.011 ns rise, 4.433 ns fall and D 1.841 ns rise, 4.189 ns fall
-        (posedge CLK => (Q +: D)) = (47.291, 74.070);
-        $setuphold(posedge CLK, D, 31.327, 17.255);
-        $width(posedge CLK, 29.322);
-        $width(negedge CLK, 31.270);
+        // at 0.03 pF; bsrep_1 gives CLK 2.270 ns rise, 4.802 ns fall and D 2.040 ns rise, 4.474 ns fall
+        (posedge CLK => (Q +: D)) = (86.037, 93.334);
+        $setuphold(posedge CLK, D, 31.479, 19.776);
+        $width(posedge CLK, 42.309);
+        $width(negedge CLK, 65.464);
     endspecify
 
 endmodule
