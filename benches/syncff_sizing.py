@@ -382,11 +382,20 @@ def study(condition, devices, sizings, work):
     found = {}
     for start in range(0, len(sizings), CHUNK):
         chunk = sizings[start:start + CHUNK]
+        folder = work / condition.name / f"part{start // CHUNK}"
         try:
-            part = study_part(condition, devices, chunk, work / condition.name / f"part{start // CHUNK}")
+            part = study_part(condition, devices, chunk, folder)
         except BenchError as error:
-            # One failed run loses its own sizings only; the caller reports them and fails
+            # A held state that does not converge fails the whole run, so each of its sizings runs
+            # again alone; one that fails then loses its own latches only
             part = {(index, latch): str(error) for index, _, latch in instances(chunk)}
+            if len(chunk) > 1:
+                for index, sizing in enumerate(chunk):
+                    try:
+                        alone = study_part(condition, devices, [sizing], folder / f"alone{index}")
+                    except BenchError as single:
+                        alone = {(0, latch): str(single) for latch in LATCHES}
+                    part.update({(index, latch): value for (_, latch), value in alone.items()})
         found.update({(start + index, latch): value for (index, latch), value in part.items()})
     return found
 

@@ -571,3 +571,37 @@ def test_ff_latch_without_a_fit_is_shown_and_listed(slave, master):
     assert "fails" not in lines[2] and sizing.failures(["n2x1_p1x0p42_nl0p5"], results) == []
     assert sizing.unfitted(["n2x1_p1x0p42_nl0p5"], results) == [
         "n2x1_p1x0p42_nl0p5 slave at ff_025C_0v35, levels only: tau is 1e-08 s from one side"]
+
+
+# RUNS OF SEVERAL SIZINGS
+
+def test_a_failed_run_gives_each_sizing_a_run_of_its_own(monkeypatch, tmp_path):
+    bad = sizing.Sizing(0.42, 1, 0.42, 4)
+    good = [sizing.Sizing(1.0, 2, 0.42, 1), sizing.Sizing(1.3, 2, 0.42, 1)]
+    calls = []
+
+    def part(condition, devices, sizings, folder):
+        calls.append(len(sizings))
+        if bad in sizings:
+            raise sizing.BenchError("the held state does not converge")
+        return {(index, latch): (1e-6 * (index + 1), 0.1, 0.1, 0.9)
+                for index in range(len(sizings)) for latch in sizing.LATCHES}
+
+    monkeypatch.setattr(sizing, "study_part", part)
+    found = sizing.study(sizing.CONDITIONS[0], [], [good[0], bad, good[1]], tmp_path)
+    assert calls == [3, 1, 1, 1]
+    assert found[(0, "slave")][0] == 1e-6 and found[(2, "master")][0] == 1e-6
+    assert found[(1, "slave")] == "the held state does not converge"
+
+
+def test_a_failed_run_of_one_sizing_is_not_run_again(monkeypatch, tmp_path):
+    calls = []
+
+    def part(condition, devices, sizings, folder):
+        calls.append(len(sizings))
+        raise sizing.BenchError("the held state does not converge")
+
+    monkeypatch.setattr(sizing, "study_part", part)
+    found = sizing.study(sizing.CONDITIONS[0], [], [sizing.Sizing(1.0, 2, 0.42, 1)], tmp_path)
+    assert calls == [1]
+    assert set(found.values()) == {"the held state does not converge"}
