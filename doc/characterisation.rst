@@ -292,11 +292,12 @@ halvings from two checked ends. The arcs check holds the cell working at each fi
 disturbed 30% short of it.
 
 Each trial starts from the operating point with the inputs held and stores a first bit with a
-clock edge, as the arcs check's decks do. At one point (ss, 200 ns, 6 fF) the two stimuli gave
-905.6 against 906.0 ns on the fall and 746.6 against 746.2 ns on the rise. All runs take
+clock edge, as the arcs check's decks do. In the arcs check of the clean-clone CI run at 75342da,
+syncff_1's clock-to-Q at ss came within 0.1% of the table: 2080 against 2078 ns on the fall
+(500 ns CLK transition, 6 fF) and 7414 against 7418 ns on the rise (5 ns, 130 fF). All runs take
 sign-off's ngspice start-up settings, whose HSPICE-compatible mode moved the flop tables at ss
 by 2% in delay and 4% in transition.
 
 sync2_1's setup and hold are seen at its Q a cycle later, which shows whether the first stage
-resolved in time but not its push-out (review 46). A run of both corners with the flops took
-231 s on two workers, most of it sync2_1, against 22 s for the combinational cells alone.
+resolved in time but not its push-out (review 46). ``make liberty CHAR_JOBS=2`` at 75342da,
+restricted to two cores, took 115 s for both corners, most of it sync2_1.

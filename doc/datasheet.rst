@@ -5,8 +5,9 @@ Datasheet
 Every figure below was simulated by ngspice on the netlist that ``signoff extract`` takes from
 the drawn layout, with the sidewall junction of every n-well island added from the kit's
 model (sky130_fd_pr__model__parasitic__diode_pd2nw, with the drawn perimeter). Corners are
-tt, 25 C and ss, -40 C, each at 0.5 V and 0.35 V. The figures were read from the run folders
-under build/signoff/ursa_sc/spec.
+tt, 25 C and ss, -40 C, each at 0.5 V and 0.35 V. Every row of the sign-off also runs at ff,
+25 C at both supplies; the tables give tt and ss unless they name ff. The figures were read from
+the run folders under build/signoff/ursa_sc/spec.
 
 The bsrep_1 figures come from ``signoff run signoff/ursa_sc.toml`` at commit f29cf06. Since
 6294e8b bsrep_1 is simulated from its extraction with parallel fingers merged (``make merged``,
@@ -667,21 +668,68 @@ arcs check of ``signoff run signoff/ursa_sc.toml --only liberty,arcs,logic,rebui
 same commit re-simulated every leakage within 0.7% and every input capacitance inside the
 range of its own runs or within 0.2% of it. The specify delays are interpolated from the tables.
 
+The flops' figures come from the Liberty files of 75342da. Their specify block is read with CLK
+and D driven by bsrep_1 and Q into 30 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - CLK / D capacitance, tt / ss
+     - leakage, tt / ss
+     - specify at tt: CLK to Q (rise, fall), setup, hold
+     - least CLK pulse at tt, high / low
+   * - syncff_1
+     - 3.98 / 3.49 fF, 3.15 / 2.73 fF
+     - 850 / 0.052 pW
+     - 86.0, 93.3 ns; 31.5 ns; 19.8 ns
+     - 42.3 / 65.5 ns
+   * - sync2_1
+     - 12.6 / 11.7 fF, 3.18 / 2.73 fF
+     - 1697 / 0.104 pW
+     - 87.6, 94.9 ns; 22.5 ns; 8.7 ns
+     - 43.0 / 66.2 ns
+
+sync2_1's setup and hold are seen at its Q a cycle later, so they show whether the first stage
+resolved in time, not its push-out (note "Characterisation and timing views", "Flops").
+
 syncff_1 and sync2_1
 ====================
 
 syncff_1 is a static master-slave flop, Q = D at the rising edge of CLK, with its own clock
 inverters. Both latches close through clocked inverters, and the slave's pair drives only its
 own feedback and a separate output inverter. sync2_1 holds two syncff_1 in one cell, the first's
-Q on the second's D. syncff_1 is 29 sites wide (13.92 um, 46.35 um2) and sync2_1 58 sites
-(27.84 um, 92.71 um2), against 7.36 x 2.72 um (20.02 um2) for the kit's dfxtp_1 in its own row.
+Q on the second's D.
+
+Each latch pair is n 2 x 1.0 um at L 0.55 against one 0.42 um p finger at L 0.35. Every other
+device keeps its width and is drawn at L 0.55, n and p alike. An lvt p device at L 0.35 leaks
+about as much at Vgs = 0 as an lvt n device conducts at Vgs = VDD at ff, 25 C, 0.35 V, so only
+the latch pairs, whose tau depends on it, keep that length. L 0.5 is avoided because it lies on
+the boundary of two of the kit's model bins.
+
+The sizing study (benches/syncff_sizing.py) applies one pair sizing to both latches at tt, ss
+and ff, 25 C, and keeps the sizings whose slave trip point lies within 0.25 VDD of mid-rail at tt
+and ss and whose latches split by at least 0.8 VDD at every condition. The drawn pair is the
+pick of the grid of lengths. The grid of widths picks n 6 x 1.3 um with p 3 x 0.42 um, all at
+L 0.35, whose slave tau at ss, -40 C (2.71 us at 0.5 V, 41.7 us at 0.35 V) is 1.5% below the
+drawn pair's (2.75 and 42.4 us) with four times the n width. The pair of the first study
+(n 2 x 1.3 um at L 0.5 with p 4 x 0.42 um) does not split at ff, 25 C, 0.35 V.
+
+Each flop carries a well tap at its right edge. syncff_1 is 39 sites wide (18.72 um, 62.34 um2)
+and sync2_1 78 sites (37.44 um, 124.68 um2), against 7.36 x 2.72 um (20.02 um2) for the kit's
+dfxtp_1 in its own row. A flop is wider than the 15 um tap reach, so two of them side by side
+between a row's taps would leave diffusion out of reach.
 
 Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff
 run``. The fault that swaps the D and CLK pin labels of syncff_1 in the layout is caught by lvs.
-The cells keep their first latch sizing (n 2 x 1.0 um at L 0.35, one 0.42 um p finger). The
-sizing study in benches/syncff_sizing.py finds a pair of n 2 x 1.3 um at L 0.5 and p 4 x 0.42 um
-with a schematic slave tau of 1.65 us at ss, -40 C, 0.5 V, and the layout is not redrawn for it
-yet (``plan:cell:syncff1_resize``).
+
+Function
+--------
+
+Bench syncff_function clocks both flops with D moved at every falling CLK edge, through single
+bits and runs of up to five, and reads Q just before each rising edge, with a half period of
+1 ms and each Q into 5 fF. No sample is wrong at any condition, and Q lies within 0.25% of its
+rail at ff, 25 C, 0.35 V and within 0.04% elsewhere (rows: no wrong sample, within 10%).
 
 Metastability
 -------------
@@ -702,41 +750,62 @@ the metastable one. Figures are the larger of D rising and D falling.
      - dfxtp_1 tau
      - dfxtp_1 Tw
    * - tt, 25 C, 0.5 V
-     - 29.6 ns
-     - 5.14 ns
-     - 3.56%
-     - 0.73
+     - 30.4 ns
+     - 1.41 ns
+     - 1.19%
+     - 0.69
      - 26.9 us
      - 12.5 ns
    * - tt, 25 C, 0.35 V
-     - 258 ns
-     - 19.6 ns
-     - 1.86%
-     - 0.80
+     - 203 ns
+     - 39.5 ns
+     - 0.32%
+     - 0.64
      - 283 us
      - 3.69 us
    * - ss, -40 C, 0.5 V
-     - 5.03 us
-     - 6.50 ns
-     - 2.06%
-     - 0.77
+     - 3.73 us
+     - 10.9 ns
+     - 3.79%
+     - 0.89
      - not measured
      -
    * - ss, -40 C, 0.35 V
-     - 81.4 us
-     - 1.18 us
-     - 1.31%
-     - 0.69
+     - 60.0 us
+     - 993 ns
+     - 0.47%
+     - 0.61
      - not measured
      -
+   * - ff, 25 C, 0.5 V
+     - 7.52 ns
+     - 2.19 ns
+     - 0.17%
+     - 0.63
+     - 2.96 us
+     - 28.1 ns
+   * - ff, 25 C, 0.35 V
+     - 88.7 ns
+     - 43.7 ns
+     - 7.95%
+     - 0.82
+     - 28.4 us
+     - 197 ns
 
 The locked row syncff1_tau_fit (at most 10%) holds at every condition. The bisection delays at
-ss, -40 C, 0.5 V, with D rising, are 18.5, 30.2, 41.7 and 52.9 us at offsets of 1, 1e-1, 1e-2
+ss, -40 C, 0.5 V, with D rising, are 6.38, 14.1, 22.8 and 31.5 us at offsets of 1, 1e-1, 1e-2
 and 1e-3 of the largest fitted offset. The kit's dfxtp_1 uses standard-threshold devices, so at
-0.5 V it regenerates about a thousand times slower (tau ratio 1.1e-3 at tt, 0.5 V and 9.1e-4 at
-tt, 0.35 V). At ss, -40 C its tau is about 35 of its own clock-to-Q delays, past the bench's run
-length, so it is not measured there and the row syncff1_tau_ratio stays open at ss
-(``ursa_sc:spec:syncff1_tau_ratio``).
+0.5 V it regenerates about a thousand times slower (tau ratio 1.1e-3 at tt, 0.5 V, 7.2e-4 at tt,
+0.35 V, and 2.5e-3 and 3.1e-3 at ff). At ss, -40 C its tau is about 35 of its own clock-to-Q
+delays, past the bench's run length, so it is not measured there and the row syncff1_tau_ratio
+stays open at ss (``ursa_sc:spec:syncff1_tau_ratio``).
+
+The hand check compares the fitted tau with the growth time of the master pair's linearised
+two-port at its trip point, whose admittance is read quasi-statically. It holds its factor of 1.5
+at three conditions and misses at tt, 0.35 V, ss, 0.35 V and ff, 0.5 V, where the fitted tau is
+0.61 to 0.64 of it (``ursa_sc:spec:syncff1_tau_gm``). The slave's input hangs on M2 through the
+transmission gate, whose p device is at L 0.55. The quasi-static admittance counts all of the
+slave input's capacitance, which the regeneration sees only through the gate.
 
 Stated rates
 ------------
@@ -752,21 +821,24 @@ at ten years or more, from the larger tau and the larger Tw of the drawn syncff_
      - sync2_1
      - with a third stage
    * - ss, -40 C, 0.5 V
-     - 5.35 kb/s
-     - 10.0 kb/s
+     - 6.83 kb/s
+     - 12.8 kb/s
    * - ss, -40 C, 0.35 V
-     - 0.337 kb/s
-     - 0.630 kb/s
+     - 0.447 kb/s
+     - 0.837 kb/s
    * - tt, 25 C, 0.5 V
-     - 607 kb/s
-     - 1161 kb/s
+     - 619 kb/s
+     - 1181 kb/s
    * - tt, 25 C, 0.35 V
-     - 77.3 kb/s
-     - 147 kb/s
+     - 94.4 kb/s
+     - 180 kb/s
 
 The rates at ss, -40 C are the ones that link4's specification takes. Tw came out far below the
-plan's estimate of two tau, which lifts the rates, and tau came out about three times the
-plan's schematic probe at ss, which lowers them. The resized pair would lift them again.
+plan's estimate of two tau, which lifts the rates, and tau came out more than twice the plan's
+schematic probe at ss, which lowers them.
 
-All figures in this section come from ``signoff run signoff/ursa_sc.toml`` at d1b42bd; bench
-syncff_tau prints the rates through benches/syncff_rates.py.
+The figures in this section come from the clean-clone CI run at 75342da (``signoff run
+signoff/ursa_sc.toml`` under ``make check``), but the sizing study's taus, which come from
+``python3 benches/syncff_sizing.py sweep`` (widths grid, on the tree of 75342da) and ``python3
+benches/syncff_sizing.py sweep --grid lengths`` (at 976b354). Bench syncff_tau prints the rates
+through benches/syncff_rates.py.

@@ -59,8 +59,7 @@ The plan went through one review before design work. We carry its nine findings 
      - The stated rates follow from tau and Tw at ss, -40 C with an MTBF of at least ten
        years, and are fixed before link4's specification is locked.
      - bench syncff_tau (row syncff1_tau_fit, passing at every condition, and the stated
-       rates it prints), link4_prbs MTBF row. Pending: ``plan:cell:syncff1_resize``,
-       ``plan:bench:link4_prbs``.
+       rates it prints), link4_prbs MTBF row. Pending: ``plan:bench:link4_prbs``.
    * - 5
      - high
      - CI could not end within 60 minutes on two cores.
@@ -367,7 +366,8 @@ Findings of the bsrep_4 step
      - Both cells stay in each bsrep deck, simulated one after the other with the idle
        input held low, and the merged netlists keep the idle half cheap. rep_compare runs
        one ngspice process for each chain from a command bench.
-     - the bench times in the closing note of this step; ``plan:budget:signoff_two_core``.
+     - the bench times in the closing note of each step; the two-core CI run at 75342da took
+       about 11.7 min for the sign-off, inside the plan's 15 min.
    * - 32
      - medium
      - rep_inv_4 balanced for the least worst chain skew takes 7 p fingers against 768 n
@@ -494,12 +494,13 @@ syncff_tau.
      - covered by
    * - 43
      - high
-     - The drawn syncff_1 regenerates with tau of 5.03 us at ss, -40 C, 0.5 V, three times the
-       plan's schematic probe. Its latch pairs keep their first sizing, and the master latch,
-       which resolves while CLK is high, carries the open slave gate and its wiring.
-     - The sizing study picked n 2 x 1.3 um at L 0.5 and p 4 x 0.42 um (schematic slave tau
-       1.65 us); the layout is to be redrawn for it.
-     - benches/syncff_sizing.py, bench syncff_tau; ``plan:cell:syncff1_resize``.
+     - syncff_1 regenerates with tau of 3.73 us at ss, -40 C, 0.5 V, more than twice the plan's
+       schematic probe. The master latch, which resolves while CLK is high, carries the open
+       slave gate and the slave's input.
+     - The sizing study judges levels at ff, 25 C too. Its best pair, n 6 x 1.3 um with
+       p 3 x 0.42 um, is within 1.5% of the drawn pair's slave tau at ss, so the drawn pair
+       stays (datasheet, "syncff_1 and sync2_1").
+     - benches/syncff_sizing.py, bench syncff_tau.
    * - 44
      - medium
      - The kit's dfxtp_1 cannot be measured at ss, -40 C: its tau is about 35 of its own
@@ -530,3 +531,9 @@ syncff_tau.
      - Every characteriser run writes sign-off's start-up settings to its run folder. The
        combinational tables moved by at most 1.7%.
      - check arcs (syncff_1 and sync2_1 pass).
+   * - 48
+     - high
+     - At ff, 25 C, 0.35 V lvt p devices at L 0.35 leak as much as n devices conduct; Q sat near
+       0.31 VDD.
+     - All but the latch p devices at L 0.55.
+     - Corner ff_025C_0v50, bench syncff_function.

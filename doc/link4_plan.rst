@@ -20,14 +20,12 @@ for a third stage), at ss, -40 C:
      - sync2_1
      - with a third stage
    * - 0.5 V
-     - 5.35 kb/s
-     - 10.0 kb/s
+     - 6.83 kb/s
+     - 12.8 kb/s
    * - 0.35 V
-     - 0.337 kb/s
-     - 0.630 kb/s
+     - 0.447 kb/s
+     - 0.837 kb/s
 
 They come from tau and Tw of the drawn syncff_1 in bench syncff_tau (``signoff run
-signoff/ursa_sc.toml`` at d1b42bd; datasheet, "syncff_1 and sync2_1"). link4_prbs runs the
-link at these rates, and its MTBF row judges them. The resized latch pair
-(``plan:cell:syncff1_resize``) should raise them, and the rates are taken again from its
-figures before the specification is locked.
+signoff/ursa_sc.toml`` in the clean-clone CI run at 75342da; datasheet, "syncff_1 and
+sync2_1"). link4_prbs runs the link at these rates, and its MTBF row judges them.
