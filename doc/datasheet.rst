@@ -708,12 +708,12 @@ the latch pairs, whose tau depends on it, keep that length. L 0.5 is avoided bec
 the boundary of two of the kit's model bins.
 
 The sizing study (benches/syncff_sizing.py) applies one pair sizing to both latches at tt, ss
-and ff, 25 C, and keeps the sizings whose slave trip point lies within 0.25 VDD of mid-rail at tt
-and ss and whose latches split by at least 0.8 VDD at every condition. The drawn pair is the
-pick of the grid of lengths. The grid of widths picks n 6 x 1.3 um with p 3 x 0.42 um, all at
-L 0.35, whose slave tau at ss, -40 C (2.71 us at 0.5 V, 41.7 us at 0.35 V) is 1.5% below the
-drawn pair's (2.75 and 42.4 us) with four times the n width. The pair of the first study
-(n 2 x 1.3 um at L 0.5 with p 4 x 0.42 um) does not split at ff, 25 C, 0.35 V.
+and ff, 25 C, and keeps the sizings whose slave trip point lies within 0.25 VDD of mid-rail at
+tt and ss, 0.5 V and whose latches split by at least 0.8 VDD at every condition. The drawn pair
+is the pick of the grid of lengths. The grid of widths picks n 6 x 1.3 um with p 3 x 0.42 um,
+all at L 0.35, whose slave tau at ss, -40 C (2.71 us at 0.5 V, 41.7 us at 0.35 V) is 1.5% below
+the drawn pair's (2.75 and 42.4 us) with four times the n width. The pair of the first study (n
+2 x 1.3 um at L 0.5 with p 4 x 0.42 um) does not split at ff, 25 C, 0.35 V.
 
 Each flop carries a well tap at its right edge. syncff_1 is 39 sites wide (18.72 um, 62.34 um2)
 and sync2_1 78 sites (37.44 um, 124.68 um2), against 7.36 x 2.72 um (20.02 um2) for the kit's
