@@ -190,13 +190,14 @@ long enough for the supply current to settle.
      - equal within 0.01%
      - 1.000 / 1.000
 
-The rising edge stays within 4% of the table. The falling edge does not: bsrep_1 falls up to 33%
-slower in steady state than its table says, and bsrep_4 up to 39% faster. The fall after a
-single bit high already differs from the table's (bsrep_4 at tt: 36.97 ns against 45.22 ns), so
-the difference comes from charge that leaks away only over a hold much longer than a bit. A
-block timed with these tables is therefore off by as much for bsrep falls, and link4's timing
-must rest on its transistor-level bench (``plan:bench:link4_prbs``), not on the Liberty
-(``plan:model:bsrep_history``). Run: ``python3 benches/bsrep_history.py --jobs 4`` at e0153e9.
+With a ramp input, the rising edge stays within 4% of the table. The falling edge does not:
+bsrep_1 falls up to 33% slower in steady state than its table says, and bsrep_4 up to 39%
+faster. The fall after a single bit high already differs from the table's (bsrep_4 at tt: 36.97
+ns against 45.22 ns), so the difference comes from charge that leaks away only over a hold much
+longer than a bit. A block timed with these tables is therefore off by as much for bsrep falls,
+and link4's timing must rest on its transistor-level bench (``plan:bench:link4_prbs``), not on
+the Liberty (``plan:model:bsrep_history``). Run: ``python3 benches/bsrep_history.py --jobs 4``
+at e0153e9.
 
 Accuracy
 --------

@@ -9,6 +9,12 @@ tt, 25 C and ss, -40 C, each at 0.5 V and 0.35 V. Every row of the sign-off also
 25 C at both supplies; the tables give tt and ss unless they name ff. The figures were read from
 the run folders under build/signoff/ursa_sc/spec.
 
+The cells are specified from -40 C to 25 C. The kit's skewed corners are not covered. At fs the
+flops fail at 25 C from 0.35 V to 0.45 V and at -40 C at 0.35 V, and the repeaters fail at
+25 C, 0.35 V. At sf, -40 C, 0.35 V syncff_1 works with a clock-to-Q of 390 us, and no bit slice
+has been run there. The flop figures at fs and sf come from scratch runs of the extracted
+syncff_1 at 48ba2d3 in the whole-flop deck of benches/syncff_sizing.py.
+
 The bsrep_1 figures come from ``signoff run signoff/ursa_sc.toml`` at commit f29cf06. Since
 6294e8b bsrep_1 is simulated from its extraction with parallel fingers merged (``make merged``,
 benches/merge_fingers.py). The runs at 6294e8b and at 2ca6b0a (clean-clone CI) gave the bsrep_1
@@ -234,7 +240,8 @@ the steady-state one. The second edge then runs at its steady-state delay.
 
 Ratios are to the steady-state delay of the same edge. The locked row bsrep1_second_edge
 (second edge within 1.5 times the steady-state delay, X at its new rail) holds at every
-condition.
+condition. After power-up from 0 V the cells reach this state only once their outputs have
+settled, and an edge sent sooner can be lost. The second edge after it is correct.
 
 Intersymbol interference
 ------------------------
@@ -316,7 +323,8 @@ The deepest forward bias is about 0.6 VDD. At 25 C it falls on the edge where A 
 MND's gate couples VBN down before VA rises. The kit's diode card gives no sidewall emission
 coefficient, so ngspice scales the sidewall saturation current to 125 C with an emission
 coefficient of 1 while the forward slope uses the card's 1.29. The 125 C figures are as
-ngspice gives them.
+ngspice gives them. These figures are for steady operation, from the third bit on. The first
+falling edge after a long hold with A low drives VBN deeper.
 
 Checks against a second calculation
 -----------------------------------
@@ -637,7 +645,9 @@ lib/lib holds one Liberty file a corner (ursa_sc__tt_025C_0v50, ursa_sc__ss_n40C
 lib/verilog the Verilog models, whose specify delays come from the typical one. Their
 thresholds, indices and checks are in the note "Characterisation and timing views". The bsrep
 tables describe the edge after a long hold; under alternating data the fall delay differs
-from them by up to 39% (same note, "History of the bootstrapped cells").
+from them by up to 39% (same note, "History of the bootstrapped cells"). The tables assume a
+straight ramp at A. Driven through a segment, bsrep_4's rising delay exceeds the table's for
+the same input transition, so a path through segments timed from the Liberty is optimistic.
 
 .. list-table::
    :header-rows: 1
@@ -811,8 +821,11 @@ Stated rates
 ------------
 
 With the receive clock at twice the data rate and one clock period of resolution for each stage
-after the first, MTBF = exp(T/tau) / (Tw fclk fdata). The highest data rates that keep the MTBF
-at ten years or more, from the larger tau and the larger Tw of the drawn syncff_1:
+after the first, MTBF = exp(T/tau) / (Tw fclk fdata). This takes the whole clock period as
+resolution time and one side of the window. The first flop's clock-to-Q and the second flop's
+setup come out of that period, so at these rates the MTBF is shorter than ten years. The highest
+data rates that keep the MTBF at ten years or more by that formula, from the larger tau and the
+larger Tw of the drawn syncff_1:
 
 .. list-table::
    :header-rows: 1

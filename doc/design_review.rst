@@ -537,3 +537,9 @@ syncff_tau.
        0.31 VDD.
      - All but the latch p devices at L 0.55.
      - Corner ff_025C_0v50, bench syncff_function.
+   * - 49
+     - medium
+     - The stated rates give the first flop the whole period and one side of Tw; its
+       clock-to-Q and the second flop's setup shorten it, so MTBF falls short.
+     - The documents say so.
+     - Datasheet and link4 plan, "Stated rates".
