@@ -414,8 +414,9 @@ def analyse_half(folder, header, deck, cell, waves, prefix):
     # A falling input joins G to VBP, a rising one joins G to VBN.
     for side, edge, lower, rail in (("upper", fall, "vbp", vdd), ("lower", rise, "vbn", 0.0)):
         try:
-            figures.update(balance_side(side, edge, lower, rail, header, elements, drives, wave, delay,
-                                        vdd, folder, prefix, cell, sides))
+            sides[side], side_figures = balance_side(side, edge, lower, rail, header, elements, drives,
+                                                     wave, delay, vdd, folder, prefix, cell)
+            figures.update(side_figures)
         except BoostError as error:
             unbalanced.append(f"{side}: {error}")
     if unbalanced:
@@ -428,10 +429,8 @@ def analyse_half(folder, header, deck, cell, waves, prefix):
     return figures
 
 
-def balance_side(side, edge, lower, rail, header, elements, drives, wave, delay, vdd, folder, prefix, cell,
-                 sides):
-    """Charge-balance figures of one side, from a replay of the extracted cell over its edge."""
-    figures = {}
+def balance_side(side, edge, lower, rail, header, elements, drives, wave, delay, vdd, folder, prefix, cell):
+    """The charge balance of one side and its figures, from a replay of the extracted cell over its edge."""
     joined = {lower, "g"}
     probe_time = edge["a"] + PROBE_DELAYS * delay
     window = (edge["start"], probe_time)
@@ -456,10 +455,9 @@ def balance_side(side, edge, lower, rail, header, elements, drives, wave, delay,
     # The replay's own conducted charge is not used: a strongly conducting device between
     # two forced nets turns interpolation error into current.
     lost = -sum(part["stored"] for part in charge.values())
-    sides[side] = dict(eta=cb / total, error=error_pct(predicted, simulated, rail), cb=cb,
-                       rail=sides_rail(capacitances),
-                       g=capacitances.get(("g", "rest"), 0.0))
-    figures.update({
+    balance = dict(eta=cb / total, error=error_pct(predicted, simulated, rail), cb=cb,
+                   rail=sides_rail(capacitances), g=capacitances.get(("g", "rest"), 0.0))
+    return balance, {
         f"{side}_cb_ff": cb * 1e15,
         f"{side}_cp_ff": (total - cb) * 1e15,
         f"{side}_c_rail_ff": sides_rail(capacitances) * 1e15,
@@ -468,10 +466,9 @@ def balance_side(side, edge, lower, rail, header, elements, drives, wave, delay,
         f"{side}_g_start_v": start["g"],
         f"{side}_predicted_v": predicted,
         f"{side}_simulated_v": simulated,
-        f"{side}_eq2_error_pct": sides[side]["error"],
+        f"{side}_eq2_error_pct": balance["error"],
         f"{side}_charge_lost_fc": lost * 1e15,
-    })
-    return figures
+    }
 
 
 def held_levels(wave, bits, ui, vdd):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-import bisect
 import os
 import sys
 from pathlib import Path
 
-from spice_files import BenchError, crossings, read_paired_waves, supply
+from spice_files import BenchError, crossings, read_paired_waves, supply, value_at
 
 # Figure prefix, cell and waveform file of each half of the deck, whose columns come in the same order
 HALVES = (("bsrep1", "bsrep_1", "standby_bsrep1.txt"), ("bsrep4", "bsrep_4", "standby_bsrep4.txt"))
@@ -16,18 +15,6 @@ LEVEL_TOLERANCE = 0.1
 # Two edges after the stand-by and at least six more of alternating data, so that the last
 # rising and falling edges stand for the steady state.
 MINIMUM_EDGES = 8
-
-
-# WAVEFORMS
-
-def value_at(time, values, moment):
-    index = bisect.bisect_left(time, moment)
-    if index <= 0:
-        return values[0]
-    if index >= len(time):
-        return values[-1]
-    fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
 
 
 # EDGES

@@ -1,3 +1,4 @@
+import bisect
 import math
 from pathlib import Path
 
@@ -46,6 +47,18 @@ def supply(columns):
     if vdd <= 0 or max(levels) - min(levels) > 1e-3 * vdd:
         raise BenchError(f"vpwr is not a constant positive supply ({min(levels):g} to {max(levels):g} V)")
     return vdd
+
+
+def value_at(time, values, moment):
+    """A waveform at a moment, interpolated, and held at its end values outside the run."""
+    index = bisect.bisect_left(time, moment)
+    if index <= 0:
+        return values[0]
+    if index >= len(time):
+        return values[-1]
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return v1 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
 
 
 def crossings(time, values, level):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import os
 import sys
-from bisect import bisect_left
 from pathlib import Path
 
-from spice_files import BenchError, crossings, read_paired_waves, supply
+from spice_files import BenchError, crossings, read_paired_waves, supply, value_at
 
 WAVES = "syncff_function.txt"
 COLUMNS = ("vpwr", "clk", "d", "q1", "q2")
@@ -22,17 +21,6 @@ MIN_SAMPLES = 20
 
 
 # WAVEFORMS
-
-def value_at(time, values, moment):
-    index = bisect_left(time, moment)
-    if index == 0:
-        return values[0]
-    if index == len(time):
-        return values[-1]
-    t0, t1 = time[index - 1], time[index]
-    v0, v1 = values[index - 1], values[index]
-    return v1 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
-
 
 def rising(time, values, level):
     return [moment for moment, direction in crossings(time, values, level) if direction > 0]

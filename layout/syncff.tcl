@@ -266,9 +266,12 @@ proc syncff::finger_width {row i} {
     return ""
 }
 
-proc syncff::finger_length {row i} {
+# Distance from each side of gate column i to a finger of row shorter than the column
+proc syncff::inset {row i} {
     variable items
-    return [lindex [syncff::device [dict get [lindex $items $i] $row]] 1]
+    set item [lindex $items $i]
+    set length [lindex [syncff::device [dict get $item $row]] 1]
+    return [ursa::ongrid [expr {([dict get $item l] - $length) / 2.0}]]
 }
 
 # Widths of the nearest fingers left and right of item i along its strip of row
@@ -341,7 +344,7 @@ proc syncff::diffusion {} {
                 # A shorter finger than its column's stands in the middle, with source and drain
                 # diffusion filling the column on either side.
                 lassign [syncff::span $row [syncff::finger_width $row $i]] y0 y1
-                set inset [ursa::ongrid [expr {([dict get $item l] - [syncff::finger_length $row $i]) / 2.0}]]
+                set inset [syncff::inset $row $i]
                 syncff::rect $fet [expr {$x0 + $inset}] $y0 [expr {$x1 - $inset}] $y1
                 if {$inset > 0} {
                     syncff::rect $diff $x0 $y0 [expr {$x0 + $inset}] $y1
@@ -424,7 +427,7 @@ proc syncff::poly {} {
         set narrow {}
         foreach row {n p} {
             if {![syncff::is_device [dict get $item $row]]} continue
-            set inset [ursa::ongrid [expr {([dict get $item l] - [syncff::finger_length $row $i]) / 2.0}]]
+            set inset [syncff::inset $row $i]
             if {$inset <= 0} continue
             lassign [syncff::span $row [syncff::finger_width $row $i]] low high
             lappend narrow [list [expr {$low - $::ursa::poly_endcap}] [expr {$high + $::ursa::poly_endcap}] $inset]
