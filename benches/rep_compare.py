@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from spice_files import BenchError, crossings, read_paired_waves, supply
+from spice_files import BenchError, crossings, read_paired_waves, subcircuit_ports, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 LENGTHS = (500, 1000)
@@ -59,11 +59,6 @@ WINDOW_EDGES = (6, 8)
 
 
 # NETLISTS
-
-def subcircuit_ports(text, cell):
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)", text, re.MULTILINE | re.IGNORECASE)
-    return match.group(1).split() if match else None
-
 
 def connection(port, input_node, output_node, supply_node):
     name = port.upper()

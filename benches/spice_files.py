@@ -1,5 +1,6 @@
 import bisect
 import math
+import re
 from pathlib import Path
 
 
@@ -74,6 +75,12 @@ def crossings(time, values, level):
 
 
 # NETLISTS
+
+def subcircuit_ports(text, cell):
+    """The ports of a subcircuit, or None where the text has no such subcircuit."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)", text, re.MULTILINE | re.IGNORECASE)
+    return match.group(1).split() if match else None
+
 
 def subcircuit(text, name):
     """Element lines of one subcircuit, with continuation lines joined."""

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import syncff_rates
-from spice_files import BenchError, read_paired_waves, subcircuit
+from spice_files import BenchError, read_paired_waves, subcircuit, subcircuit_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,7 +24,8 @@ LATCH = {
     "sky130_fd_sc_hd__dfxtp_1": ("a_466_413", "a_634_159"),
 }
 SUBJECT = "syncff_1"
-# Stages of the synchronisers whose highest data rate for an MTBF of ten years is printed
+# Stages of the synchronisers whose stated rate (the data rate at which the MTBF formula gives ten
+# years) is printed
 RATE_STAGES = (2, 3)
 REFERENCE = "sky130_fd_sc_hd__dfxtp_1"
 DIRECTIONS = {1: "rise", -1: "fall"}
@@ -103,11 +104,6 @@ RECORD = ("stage", "sign", "off", "outcome", "delay")
 
 
 # NETLISTS
-
-def subcircuit_ports(text, cell):
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)", text, re.MULTILINE | re.IGNORECASE)
-    return match.group(1).split() if match else None
-
 
 def connection(port):
     nodes = {"CLK": "clk", "D": "d", "Q": "q", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
