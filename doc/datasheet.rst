@@ -741,6 +741,73 @@ bits and runs of up to five, and reads Q just before each rising edge, with a ha
 1 ms and each Q into 5 fF. No sample is wrong at any condition, and Q lies within 0.25% of its
 rail at ff, 25 C, 0.35 V and within 0.04% elsewhere (rows: no wrong sample, within 10%).
 
+In a bit slice
+--------------
+
+Bench slice_sync drives four bsrep_4, each into a 1 mm segment, into two sync2_1 whose CLK comes
+from an ideal source at twice the data rate through a bsrep_1, all extracted, each Q into 5 fF.
+The pattern is a long low, eight ones, eight zeros and single and double bits. A run of the line
+alone finds where its end sags lowest inside runs of ones and rises highest inside runs of zeros,
+past each edge's peak and a guard of three of the first flop's clock-to-Q delays. In a second run
+one flop's CLK rises at the first of those moments after every source edge and the other's at
+the second, and each sync2_1 output is read two CLK rises after its sample. The bench runs the
+stated ss rate (447 b/s at 0.35 V, 6.83 kb/s at 0.5 V) at every corner, and the stated tt rate
+(94.4 and 619 kb/s) at tt and ff. It also sweeps D at DC with CLK low and gives the D level at
+which the first master's input node crosses VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - wrong reads
+     - lowest high
+     - highest low
+     - D threshold
+   * - tt, 25 C, 0.5 V
+     - 0 of 195
+     - 0.9996 VDD
+     - 0.0000 VDD
+     - 0.608 VDD
+   * - tt, 25 C, 0.35 V
+     - 0 of 169
+     - 0.993 VDD
+     - 0.0003 VDD
+     - 0.708 VDD
+   * - ss, -40 C, 0.5 V
+     - 0 of 96
+     - 1.000 VDD
+     - 0.0000 VDD
+     - 0.486 VDD
+   * - ss, -40 C, 0.35 V
+     - 0 of 100
+     - 1.000 VDD
+     - 0.0000 VDD
+     - 0.483 VDD
+   * - ff, 25 C, 0.5 V
+     - 0 of 193
+     - 0.995 VDD
+     - 0.0001 VDD
+     - 0.698 VDD
+   * - ff, 25 C, 0.35 V
+     - 6 of 191
+     - 0.551 VDD
+     - 0.003 VDD
+     - 0.897 VDD
+
+At ff, 25 C, 0.35 V the row slice_wrong_reads fails (``ursa_sc:spec:slice_wrong_reads``). After
+a rising edge that follows a long low, G of each bsrep_4 climbs from about -0.7 VDD towards its
+held level of 0.69 VDD by MPD's leakage, and each stage's output sags while G passes, more at
+each stage. In a run of the line alone at 447 b/s the four segment ends sag to 0.97, 0.94, 0.88
+and 0.56 VDD about 48 us after the source edge. The end of the line stays below the first flop's
+D threshold for about 5 us, and a CLK edge there reads a 0. At 94.4 kb/s the same sag comes 4.4
+bits after the edge, inside a run of ones. The D threshold comes from the lvt p devices, which at
+that corner conduct far more than the n devices beside them; a schematic DC sweep of syncff_1 at
+the same condition gives the same 0.897 VDD as the extracted cell.
+
+These figures come from runs of the bench script at each condition with the sign-off models and
+options, on the tree of 7a56ea1; the segment-end levels and the schematic sweep come from scratch
+decks run on the same tree.
+
 Metastability
 -------------
 
