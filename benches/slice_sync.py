@@ -26,10 +26,12 @@ CELL = "sync2_1"
 
 # STATED RATES
 # The datasheet's stated rates of sync2_1 (section "syncff_1 and sync2_1", "Stated rates"), by
-# process and supply. A slice must read every bit at the stated rate of its own corner and of every
-# slower one; the fast corner has no stated rate and runs those of tt and ss.
+# process and supply, for ss at -40 C and tt at 25 C. Every corner runs the ss rate; tt and ff at
+# 25 C also run the tt rate. At -40 C tt and ff devices are slower than tt at 25 C, so the tt
+# rate is not theirs.
 STATED = {("ss", 0.5): 6.83e3, ("ss", 0.35): 447.0, ("tt", 0.5): 619e3, ("tt", 0.35): 94.4e3}
-SLOWER = {"ss": ("ss",), "tt": ("ss", "tt"), "ff": ("ss", "tt")}
+PROCESSES = ("ss", "tt", "ff")
+TT_RATE_AT = {("tt", 25.0), ("ff", 25.0)}
 
 # PATTERN
 # A long low, eight ones after it and eight zeros after those, then single and double bits. Two
@@ -369,11 +371,11 @@ def run_rate(folder, header, sources, vdd, rate, report):
     return wrong, high, low
 
 
-def rates_for(process, vdd):
-    if process not in SLOWER:
+def rates_for(process, temp, vdd):
+    if process not in PROCESSES:
         raise BenchError(f"no stated rate applies to process {process}")
     rates = []
-    for slower in SLOWER[process]:
+    for slower in ("ss", "tt") if (process, float(temp)) in TT_RATE_AT else ("ss",):
         key = (slower, round(vdd, 3))
         if key not in STATED:
             raise BenchError(f"no stated rate at {slower}, {vdd:g} V")
@@ -383,14 +385,19 @@ def rates_for(process, vdd):
 
 def main(arguments=None):
     argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(arguments)
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS",
+                 "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     sources = Sources(ROOT, os.environ["SIGNOFF_NETLIST"])
-    rates = rates_for(os.environ["SIGNOFF_PROCESS"], vdd)
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}") from None
+    rates = rates_for(os.environ["SIGNOFF_PROCESS"], temp, vdd)
 
     threshold = read_threshold(simulate(folder / "threshold", "threshold", threshold_deck(header, sources, vdd)), vdd)
     wrong = 0

@@ -752,8 +752,8 @@ past each edge's peak and a guard of three of the first flop's clock-to-Q delays
 one flop's CLK rises at the first of those moments after every source edge and the other's at
 the second, and each sync2_1 output is read two CLK rises after its sample. The bench runs the
 stated ss rate (447 b/s at 0.35 V, 6.83 kb/s at 0.5 V) at every corner, and the stated tt rate
-(94.4 and 619 kb/s) at tt and ff. It also sweeps D at DC with CLK low and gives the D level at
-which the first master's input node crosses VDD/2.
+(94.4 and 619 kb/s) also at tt and ff, 25 C. It also sweeps D at DC with CLK low and gives the D
+level at which the first master's input node crosses VDD/2.
 
 .. list-table::
    :header-rows: 1
@@ -764,7 +764,7 @@ which the first master's input node crosses VDD/2.
      - highest low
      - D threshold
    * - tt, 25 C, 0.5 V
-     - 0 of 195
+     - 0 of 188
      - 0.9996 VDD
      - 0.0000 VDD
      - 0.608 VDD
@@ -777,36 +777,40 @@ which the first master's input node crosses VDD/2.
      - 0 of 96
      - 1.000 VDD
      - 0.0000 VDD
-     - 0.486 VDD
+     - 0.487 VDD
    * - ss, -40 C, 0.35 V
      - 0 of 100
      - 1.000 VDD
      - 0.0000 VDD
-     - 0.483 VDD
+     - 0.486 VDD
    * - ff, 25 C, 0.5 V
-     - 0 of 193
+     - 0 of 189
      - 0.995 VDD
      - 0.0001 VDD
-     - 0.698 VDD
+     - 0.693 VDD
    * - ff, 25 C, 0.35 V
-     - 6 of 191
-     - 0.551 VDD
+     - 6 of 176
+     - 0.596 VDD
      - 0.003 VDD
-     - 0.897 VDD
+     - 0.894 VDD
 
-At ff, 25 C, 0.35 V the row slice_wrong_reads fails (``ursa_sc:spec:slice_wrong_reads``). After
-a rising edge that follows a long low, G of each bsrep_4 climbs from about -0.7 VDD towards its
-held level of 0.69 VDD by MPD's leakage, and each stage's output sags while G passes, more at
-each stage. In a run of the line alone at 447 b/s the four segment ends sag to 0.97, 0.94, 0.88
-and 0.56 VDD about 48 us after the source edge. The end of the line stays below the first flop's
-D threshold for about 5 us, and a CLK edge there reads a 0. At 94.4 kb/s the same sag comes 4.4
-bits after the edge, inside a run of ones. The D threshold comes from the lvt p devices, which at
-that corner conduct far more than the n devices beside them; a schematic DC sweep of syncff_1 at
-the same condition gives the same 0.897 VDD as the extracted cell.
+At ff, 25 C, 0.35 V the row slice_wrong_reads fails (``ursa_sc:spec:slice_wrong_reads``): four
+reads at 447 b/s and two at 94.4 kb/s take a 1 as 0, with D at 0.60 to 0.69 VDD at the CLK edge.
+After a rising edge that follows a long low, G of each bsrep_4 climbs from its boosted low towards
+its held level by MPD's leakage, and each stage's output sags while G passes, more at each stage.
+The end of the line sags lowest about 50 us after the source edge at 447 b/s, and 4.6 bits after
+it at 94.4 kb/s, inside a run of ones. The D threshold comes from the lvt p devices, which at that
+corner conduct far more than the n devices beside them.
 
-These figures come from runs of the bench script at each condition with the sign-off models and
-options, on the tree of 7a56ea1; the segment-end levels and the schematic sweep come from scratch
-decks run on the same tree.
+The figures above come from the clean-clone CI run at 7a56ea1 (``signoff run
+signoff/ursa_sc.toml`` under ``make check``). Scratch runs on the same tree use the kit's library
+sections in place of sign-off's model set-up. At ff, 25 C, 0.35 V they show G of each stage
+climbing from about -0.7 VDD to a held 0.69 VDD and the sag growing stage by stage (0.97, 0.94,
+0.88 and 0.56 VDD at the four segment ends, 48 us after the edge), and a DC sweep of the
+schematic syncff_1 gives a D threshold of 0.897 VDD, against 0.894 VDD for the extracted cell in
+sign-off. At ff, -40 C, 0.35 V, which is not a sign-off corner, the bench reads every bit at 447
+b/s, with a lowest high of 0.9965 VDD. The tt rate is not run there: at 94.4 kb/s, with CLK high
+for about 2.4 us at the flop, the first flop did not take a held high D in six clock periods.
 
 Metastability
 -------------

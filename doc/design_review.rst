@@ -545,7 +545,7 @@ syncff_tau.
      - Datasheet and link4 plan, "Stated rates".
    * - 50
      - high
-     - At ff, 25 C, 0.35 V four bsrep_4 on 1 mm sag to 0.55 VDD after a rising edge, below
-       syncff_1's D threshold of 0.90 VDD; sync2_1 reads wrong bits.
+     - At ff, 25 C, 0.35 V four bsrep_4 on 1 mm sag to 0.60 VDD after a rising edge, below
+       syncff_1's D threshold of 0.89 VDD; sync2_1 reads wrong bits.
      - None yet.
      - Bench slice_sync, row slice_wrong_reads (pending).

@@ -66,16 +66,21 @@ def test_phases_take_away_the_clock_delay_and_wrap():
 
 
 def test_rates_follow_the_corner():
-    assert bench.rates_for("ss", 0.35) == [447.0]
-    assert bench.rates_for("tt", 0.5) == [6.83e3, 619e3]
-    assert bench.rates_for("ff", 0.35) == [447.0, 94.4e3]
+    assert bench.rates_for("ss", -40, 0.35) == [447.0]
+    assert bench.rates_for("tt", 25, 0.5) == [6.83e3, 619e3]
+    assert bench.rates_for("ff", 25, 0.35) == [447.0, 94.4e3]
+
+
+def test_the_tt_rate_is_not_run_at_minus_40():
+    assert bench.rates_for("ff", -40, 0.35) == [447.0]
+    assert bench.rates_for("tt", -40, 0.5) == [6.83e3]
 
 
 def test_unknown_process_or_supply_fails():
     with pytest.raises(BenchError):
-        bench.rates_for("fs", 0.35)
+        bench.rates_for("fs", 25, 0.35)
     with pytest.raises(BenchError):
-        bench.rates_for("tt", 0.4)
+        bench.rates_for("tt", 25, 0.4)
 
 
 # LEVELS
@@ -212,7 +217,8 @@ def test_a_missing_garbled_or_impossible_threshold_fails(log):
 
 
 def test_the_bench_needs_signoff_settings(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_PROCESS",
+                 "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(BenchError):
         bench.main([])
