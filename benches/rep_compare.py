@@ -3,11 +3,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from spice_files import BenchError, crossings, read_paired_waves, subcircuit_ports, supply
+from spice_files import BenchError, crossings, read_paired_waves, run_deck, subcircuit_ports, supply
 
 ROOT = Path(__file__).resolve().parent.parent
 LENGTHS = (500, 1000)
@@ -370,18 +369,7 @@ def ratios(figures):
 # RUNS
 
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "chain.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    log = done.stdout + done.stderr
-    (folder / "chain.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {first}")
+    run_deck(folder, "chain", text)
     if not (folder / "ui.txt").is_file():
         raise BenchError(f"{folder.name}: the chain did not settle within {TRIES} widened windows")
 

@@ -11,11 +11,10 @@ read two CLK rises after its sample and set against the bit that was sent.
 import argparse
 import bisect
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from spice_files import BenchError, crossings, read_paired_waves, subcircuit_ports, supply, value_at
+from spice_files import BenchError, crossings, read_paired_waves, run_deck, subcircuit_ports, supply, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 SEGMENT_FILE = "build/segment/segment_1000um.spice"
@@ -207,22 +206,6 @@ def threshold_deck(header, sources, vdd):
         "echo threshold_v = $&threshold", ".endc", ".end"]) + "\n"
 
 
-def simulate(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the path") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if done.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit status {done.returncode}"
-        raise BenchError(f"ngspice failed in {folder / name}: {first}")
-    return log
-
-
 def read_threshold(log, vdd):
     values = [line.split("=", 1)[1].strip() for line in log.splitlines() if line.startswith("threshold_v =")]
     if len(values) != 1:
@@ -342,19 +325,19 @@ def run_rate(folder, header, sources, vdd, rate, report):
     bit_time = 1 / rate
     bits = PATTERN
     tag = f"{rate:.6g}"
-    simulate(folder / f"clock_{tag}", "clock", clock_deck(header, sources, bit_time, vdd))
+    run_deck(folder / f"clock_{tag}", "clock", clock_deck(header, sources, bit_time, vdd))
     time, columns = read_paired_waves(folder / f"clock_{tag}" / "clock.txt", ("vpwr", "clka", "mid"))
     delay, clock_to_q = clock_path(time, columns, bit_time, vdd)
     guard = GUARD_CLOCK_TO_Q * clock_to_q
 
-    simulate(folder / f"line_{tag}", "slice", slice_deck(header, sources, bits, bit_time, (), vdd))
+    run_deck(folder / f"line_{tag}", "slice", slice_deck(header, sources, bits, bit_time, (), vdd))
     time, columns = read_paired_waves(folder / f"line_{tag}" / "slice.txt", LINE_COLUMNS)
     if abs(supply(columns) - vdd) > 1e-3 * vdd:
         raise BenchError(f"the supply is {supply(columns):g} V, not {vdd:g} V")
     high, high_at, low, low_at = levels(time, columns["x4"], bits, bit_time, vdd, guard)
 
     phases = phases_for(low_at, high_at, delay)
-    simulate(folder / f"worst_{tag}", "slice", slice_deck(header, sources, bits, bit_time, phases, vdd))
+    run_deck(folder / f"worst_{tag}", "slice", slice_deck(header, sources, bits, bit_time, phases, vdd))
     time, columns = read_paired_waves(folder / f"worst_{tag}" / "slice.txt", COLUMNS)
     wrong = 0
     judged = []
@@ -399,7 +382,7 @@ def main(arguments=None):
         raise BenchError(f"SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}") from None
     rates = rates_for(os.environ["SIGNOFF_PROCESS"], temp, vdd)
 
-    threshold = read_threshold(simulate(folder / "threshold", "threshold", threshold_deck(header, sources, vdd)), vdd)
+    threshold = read_threshold(run_deck(folder / "threshold", "threshold", threshold_deck(header, sources, vdd)), vdd)
     wrong = 0
     highs = []
     lows = []

@@ -1,6 +1,7 @@
 import bisect
 import math
 import re
+import subprocess
 from pathlib import Path
 
 
@@ -103,3 +104,24 @@ def subcircuit(text, name):
         elif body is not None and not keyword.startswith("*"):
             body.append(line)
     raise BenchError(f"no complete subcircuit {name}")
+
+
+# RUNS
+
+def run_deck(folder, name, text):
+    """Writes NAME.sp into folder, runs ngspice on it there and keeps its output in NAME.log.
+
+    A non-zero exit or any line that names an error fails the run; the log is returned."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the path") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit status {done.returncode}"
+        raise BenchError(f"ngspice failed in {folder}: {first}")
+    return log
