@@ -802,15 +802,16 @@ The end of the line sags lowest about 50 us after the source edge at 447 b/s, an
 it at 94.4 kb/s, inside a run of ones. The D threshold comes from the lvt p devices, which at that
 corner conduct far more than the n devices beside them.
 
-The figures above come from the clean-clone CI run at 7a56ea1 (``signoff run
-signoff/ursa_sc.toml`` under ``make check``). Scratch runs on the same tree use the kit's library
-sections in place of sign-off's model set-up. At ff, 25 C, 0.35 V they show G of each stage
-climbing from about -0.7 VDD to a held 0.69 VDD and the sag growing stage by stage (0.97, 0.94,
-0.88 and 0.56 VDD at the four segment ends, 48 us after the edge), and a DC sweep of the
-schematic syncff_1 gives a D threshold of 0.897 VDD, against 0.894 VDD for the extracted cell in
-sign-off. At ff, -40 C, 0.35 V, which is not a sign-off corner, the bench reads every bit at 447
-b/s, with a lowest high of 0.9965 VDD. The tt rate is not run there: at 94.4 kb/s, with CLK high
-for about 2.4 us at the flop, the first flop did not take a held high D in six clock periods.
+The figures above come from the clean-clone CI run at 7a56ea1 (``signoff run signoff/ursa_sc.toml``
+under ``make check``). Scratch runs on the same tree use the kit's library sections and ngspice's
+own start-up in place of sign-off's model set-up and start-up settings. At ff, 25 C, 0.35 V they
+show G of each stage climbing from about -0.7 VDD to a held 0.69 VDD and the sag growing stage by
+stage (0.97, 0.94, 0.88 and 0.56 VDD at the four segment ends, 48 us after the edge), and a DC
+sweep of the schematic syncff_1 gives a D threshold of 0.897 VDD, against 0.894 VDD for the
+extracted cell in sign-off. At ff, -40 C, 0.35 V, which is not a sign-off corner, the bench reads
+every bit at 447 b/s, with a lowest high of 0.9965 VDD. The tt rate is not run there: at 94.4 kb/s,
+with CLK high for about 2.4 us at the flop, the first flop did not take a held high D in six clock
+periods.
 
 Metastability
 -------------
@@ -873,6 +874,10 @@ the metastable one. Figures are the larger of D rising and D falling.
      - 28.4 us
      - 197 ns
 
+The bench's longest time step is 0.02 of a flop's clock-to-Q, at most 0.1 tau at every condition
+(0.096 tau at tt, 25 C, 0.35 V). Against a run at a quarter of that step, tau lies within 0.6%
+and the stated rates within 1.2%, while Tw moves by up to 22%.
+
 The locked row syncff1_tau_fit (at most 10%) holds at every condition. The bisection delays at
 ss, -40 C, 0.5 V, with D rising, are 6.38, 14.1, 22.8 and 31.5 us at offsets of 1, 1e-1, 1e-2
 and 1e-3 of the largest fitted offset. The kit's dfxtp_1 uses standard-threshold devices, so at
@@ -894,9 +899,9 @@ Stated rates
 With the receive clock at twice the data rate and one clock period of resolution for each stage
 after the first, MTBF = exp(T/tau) / (Tw fclk fdata). This takes the whole clock period as
 resolution time and one side of the window. The first flop's clock-to-Q and the second flop's
-setup come out of that period, so at these rates the MTBF is shorter than ten years. The highest
-data rates that keep the MTBF at ten years or more by that formula, from the larger tau and the
-larger Tw of the drawn syncff_1:
+setup come out of that period, so at these rates the MTBF is far shorter than ten years, and they
+are not rates for reliable operation. The data rates at which that formula gives an MTBF of ten
+years, from the larger tau and the larger Tw of the drawn syncff_1:
 
 .. list-table::
    :header-rows: 1

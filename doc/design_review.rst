@@ -514,7 +514,7 @@ syncff_tau.
        five times too long, and under sign-off's HSPICE-compatible start-up its calibration
        stopped with "timestep too small". With normal step control, capture and miss
        alternated up to 1e-5 time units from the metastable offset.
-     - syncff_tau runs its own options (gmin 1e-19 S, abstol 1e-18, a fixed step of 0.1 time
+     - syncff_tau runs its own options (gmin 1e-19 S, abstol 1e-18, a fixed step of 0.02 time
        units) and its own empty ngspice start-up, so standalone and sign-off runs agree.
      - tests/test_syncff_tau.py; bench syncff_tau.
    * - 46
@@ -549,3 +549,9 @@ syncff_tau.
        syncff_1's D threshold of 0.89 VDD; sync2_1 reads wrong bits.
      - None yet.
      - Bench slice_sync, row slice_wrong_reads (pending).
+   * - 51
+     - medium
+     - The stated rates read as ten-year rates; syncff_tau's step of 0.5 tau at tt, 25 C,
+       0.35 V gave tau 7% short and the rates 2 to 12% high.
+     - Documents say what the rates are; the step is at most 0.1 tau.
+     - Bench syncff_tau; "Stated rates" in both documents.

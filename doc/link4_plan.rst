@@ -8,12 +8,12 @@ figures that are fixed for it so far.
 Stated rates
 ------------
 
-The synchroniser sets the guaranteed data rate at the slow corner. The stated rates are the
-highest data rates at which the MTBF of one bit's synchroniser stays at ten years or more, with
-MTBF = exp(T/tau) / (Tw fclk fdata), fclk = 2 fdata and T one clock period for sync2_1 (two
-for a third stage), at ss, -40 C. This takes the whole clock period as resolution time and one
-side of the window. The first flop's clock-to-Q and the second flop's setup come out of that
-period, so at these rates the MTBF is shorter than ten years.
+The synchroniser sets the guaranteed data rate at the slow corner. The stated rates come from
+MTBF = exp(T/tau) / (Tw fclk fdata) set to ten years, with fclk = 2 fdata and T one clock period
+for sync2_1 (two for a third stage), at ss, -40 C. This takes the whole clock period as
+resolution time and one side of the window. The first flop's clock-to-Q and the second flop's
+setup come out of that period, so at these rates the MTBF is far shorter than ten years, and
+they are not rates for reliable operation.
 
 .. list-table::
    :header-rows: 1

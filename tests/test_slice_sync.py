@@ -66,14 +66,14 @@ def test_phases_take_away_the_clock_delay_and_wrap():
 
 
 def test_rates_follow_the_corner():
-    assert bench.rates_for("ss", -40, 0.35) == [447.0]
-    assert bench.rates_for("tt", 25, 0.5) == [6.83e3, 619e3]
-    assert bench.rates_for("ff", 25, 0.35) == [447.0, 94.4e3]
+    assert bench.rates_for("ss", -40, 0.35) == [417.0]
+    assert bench.rates_for("tt", 25, 0.5) == [6.46e3, 607e3]
+    assert bench.rates_for("ff", 25, 0.35) == [417.0, 84.5e3]
 
 
 def test_the_tt_rate_is_not_run_at_minus_40():
-    assert bench.rates_for("ff", -40, 0.35) == [447.0]
-    assert bench.rates_for("tt", -40, 0.5) == [6.83e3]
+    assert bench.rates_for("ff", -40, 0.35) == [417.0]
+    assert bench.rates_for("tt", -40, 0.5) == [6.46e3]
 
 
 def test_unknown_process_or_supply_fails():
