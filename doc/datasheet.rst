@@ -751,8 +751,8 @@ alone finds where its end sags lowest inside runs of ones and rises highest insi
 past each edge's peak and a guard of three of the first flop's clock-to-Q delays. In a second run
 one flop's CLK rises at the first of those moments after every source edge and the other's at
 the second, and each sync2_1 output is read two CLK rises after its sample. The bench runs the
-stated ss rate (447 b/s at 0.35 V, 6.83 kb/s at 0.5 V) at every corner, and the stated tt rate
-(94.4 and 619 kb/s) also at tt and ff, 25 C. It also sweeps D at DC with CLK low and gives the D
+stated ss rate (417 b/s at 0.35 V, 6.46 kb/s at 0.5 V) at every corner, and the stated tt rate
+(84.5 and 607 kb/s) also at tt and ff, 25 C. It also sweeps D at DC with CLK low and gives the D
 level at which the first master's input node crosses VDD/2.
 
 .. list-table::
@@ -764,7 +764,7 @@ level at which the first master's input node crosses VDD/2.
      - highest low
      - D threshold
    * - tt, 25 C, 0.5 V
-     - 0 of 188
+     - 0 of 196
      - 0.9996 VDD
      - 0.0000 VDD
      - 0.608 VDD
@@ -784,34 +784,34 @@ level at which the first master's input node crosses VDD/2.
      - 0.0000 VDD
      - 0.486 VDD
    * - ff, 25 C, 0.5 V
-     - 0 of 189
+     - 0 of 192
      - 0.995 VDD
      - 0.0001 VDD
      - 0.693 VDD
    * - ff, 25 C, 0.35 V
      - 6 of 176
-     - 0.596 VDD
+     - 0.595 VDD
      - 0.003 VDD
      - 0.894 VDD
 
 At ff, 25 C, 0.35 V the row slice_wrong_reads fails (``ursa_sc:spec:slice_wrong_reads``): four
-reads at 447 b/s and two at 94.4 kb/s take a 1 as 0, with D at 0.60 to 0.69 VDD at the CLK edge.
+reads at 417 b/s and two at 84.5 kb/s take a 1 as 0, with D at 0.60 to 0.70 VDD at the CLK edge.
 After a rising edge that follows a long low, G of each bsrep_4 climbs from its boosted low towards
 its held level by MPD's leakage, and each stage's output sags while G passes, more at each stage.
-The end of the line sags lowest about 50 us after the source edge at 447 b/s, and 4.6 bits after
-it at 94.4 kb/s, inside a run of ones. The D threshold comes from the lvt p devices, which at that
+The end of the line sags lowest about 50 us after the source edge at 417 b/s, and 4.1 bits after
+it at 84.5 kb/s, inside a run of ones. The D threshold comes from the lvt p devices, which at that
 corner conduct far more than the n devices beside them.
 
-The figures above come from the clean-clone CI run at 7a56ea1 (``signoff run signoff/ursa_sc.toml``
-under ``make check``). Scratch runs on the same tree use the kit's library sections and ngspice's
-own start-up in place of sign-off's model set-up and start-up settings. At ff, 25 C, 0.35 V they
-show G of each stage climbing from about -0.7 VDD to a held 0.69 VDD and the sag growing stage by
-stage (0.97, 0.94, 0.88 and 0.56 VDD at the four segment ends, 48 us after the edge), and a DC
-sweep of the schematic syncff_1 gives a D threshold of 0.897 VDD, against 0.894 VDD for the
-extracted cell in sign-off. At ff, -40 C, 0.35 V, which is not a sign-off corner, the bench reads
-every bit at 447 b/s, with a lowest high of 0.9965 VDD. The tt rate is not run there: at 94.4 kb/s,
-with CLK high for about 2.4 us at the flop, the first flop did not take a held high D in six clock
-periods.
+The figures above come from the clean-clone CI run at 3b65dad (``signoff run
+signoff/ursa_sc.toml`` under ``make check``). Scratch runs on the tree of 7a56ea1 use the kit's
+library sections and ngspice's own start-up in place of sign-off's model set-up and start-up
+settings. At ff, 25 C, 0.35 V they show G of each stage climbing from about -0.7 VDD to a held
+0.69 VDD and the sag growing stage by stage (0.97, 0.94, 0.88 and 0.56 VDD at the four segment
+ends, 48 us after the edge), and a DC sweep of the schematic syncff_1 gives a D threshold of 0.897
+VDD, against 0.894 VDD for the extracted cell in sign-off. At ff, -40 C, 0.35 V, which is not a
+sign-off corner, the line and two sync2_1 read every bit at 447 b/s, with a lowest high of 0.9965
+VDD; at 94.4 kb/s, with CLK high for about 2.4 us at the flop, the first flop did not take a held
+high D in six clock periods, so the bench runs only the ss rate at -40 C.
 
 Metastability
 -------------
@@ -832,64 +832,64 @@ the metastable one. Figures are the larger of D rising and D falling.
      - dfxtp_1 tau
      - dfxtp_1 Tw
    * - tt, 25 C, 0.5 V
-     - 30.4 ns
-     - 1.41 ns
-     - 1.19%
-     - 0.69
-     - 26.9 us
-     - 12.5 ns
+     - 29.9 ns
+     - 4.20 ns
+     - 0.46%
+     - 0.68
+     - 27.5 us
+     - 40.5 ns
    * - tt, 25 C, 0.35 V
-     - 203 ns
-     - 39.5 ns
-     - 0.32%
-     - 0.64
+     - 218 ns
+     - 137 ns
+     - 0.27%
+     - 0.69
      - 283 us
-     - 3.69 us
+     - 7.14 us
    * - ss, -40 C, 0.5 V
-     - 3.73 us
-     - 10.9 ns
-     - 3.79%
+     - 3.76 us
+     - 32.9 ns
+     - 0.38%
      - 0.89
      - not measured
      -
    * - ss, -40 C, 0.35 V
-     - 60.0 us
-     - 993 ns
-     - 0.47%
+     - 59.8 us
+     - 4.62 us
+     - 0.16%
      - 0.61
      - not measured
      -
    * - ff, 25 C, 0.5 V
-     - 7.52 ns
-     - 2.19 ns
-     - 0.17%
-     - 0.63
-     - 2.96 us
-     - 28.1 ns
+     - 7.79 ns
+     - 3.07 ns
+     - 0.16%
+     - 0.66
+     - 2.95 us
+     - 5.85 ns
    * - ff, 25 C, 0.35 V
-     - 88.7 ns
-     - 43.7 ns
-     - 7.95%
-     - 0.82
+     - 92.3 ns
+     - 83.0 ns
+     - 6.29%
+     - 0.85
      - 28.4 us
-     - 197 ns
+     - 445 ns
 
 The bench's longest time step is 0.02 of a flop's clock-to-Q, at most 0.1 tau at every condition
 (0.096 tau at tt, 25 C, 0.35 V). Against a run at a quarter of that step, tau lies within 0.6%
 and the stated rates within 1.2%, while Tw moves by up to 22%.
 
 The locked row syncff1_tau_fit (at most 10%) holds at every condition. The bisection delays at
-ss, -40 C, 0.5 V, with D rising, are 6.38, 14.1, 22.8 and 31.5 us at offsets of 1, 1e-1, 1e-2
+ss, -40 C, 0.5 V, with D rising, are 12.9, 21.5, 30.2 and 38.8 us at offsets of 1, 1e-1, 1e-2
 and 1e-3 of the largest fitted offset. The kit's dfxtp_1 uses standard-threshold devices, so at
-0.5 V it regenerates about a thousand times slower (tau ratio 1.1e-3 at tt, 0.5 V, 7.2e-4 at tt,
-0.35 V, and 2.5e-3 and 3.1e-3 at ff). At ss, -40 C its tau is about 35 of its own clock-to-Q
+0.5 V it regenerates about a thousand times slower (tau ratio 1.1e-3 at tt, 0.5 V, 7.7e-4 at tt,
+0.35 V, and 2.6e-3 and 3.2e-3 at ff). At ss, -40 C its tau is about 35 of its own clock-to-Q
 delays, past the bench's run length, so it is not measured there and the row syncff1_tau_ratio
 stays open at ss (``ursa_sc:spec:syncff1_tau_ratio``).
 
 The hand check compares the fitted tau with the growth time of the master pair's linearised
 two-port at its trip point, whose admittance is read quasi-statically. It holds its factor of 1.5
-at three conditions and misses at tt, 0.35 V, ss, 0.35 V and ff, 0.5 V, where the fitted tau is
-0.61 to 0.64 of it (``ursa_sc:spec:syncff1_tau_gm``). The slave's input hangs on M2 through the
+at four conditions and misses at ss, 0.35 V and ff, 0.5 V, where the fitted tau is 0.61 and 0.66
+of it (``ursa_sc:spec:syncff1_tau_gm``). The slave's input hangs on M2 through the
 transmission gate, whose p device is at L 0.55. The quasi-static admittance counts all of the
 slave input's capacitance, which the regeneration sees only through the gate.
 
@@ -910,23 +910,23 @@ years, from the larger tau and the larger Tw of the drawn syncff_1:
      - sync2_1
      - with a third stage
    * - ss, -40 C, 0.5 V
-     - 6.83 kb/s
-     - 12.8 kb/s
+     - 6.46 kb/s
+     - 12.2 kb/s
    * - ss, -40 C, 0.35 V
-     - 0.447 kb/s
-     - 0.837 kb/s
+     - 0.417 kb/s
+     - 0.785 kb/s
    * - tt, 25 C, 0.5 V
-     - 619 kb/s
-     - 1181 kb/s
+     - 607 kb/s
+     - 1159 kb/s
    * - tt, 25 C, 0.35 V
-     - 94.4 kb/s
-     - 180 kb/s
+     - 84.5 kb/s
+     - 161 kb/s
 
 The rates at ss, -40 C are the ones that link4's specification takes. Tw came out far below the
 plan's estimate of two tau, which lifts the rates, and tau came out more than twice the plan's
 schematic probe at ss, which lowers them.
 
-The figures in this section come from the clean-clone CI run at 75342da (``signoff run
+The figures in this section come from the clean-clone CI run at 3b65dad (``signoff run
 signoff/ursa_sc.toml`` under ``make check``), but the sizing study's taus, which come from
 ``python3 benches/syncff_sizing.py sweep`` (widths grid, on the tree of 75342da) and ``python3
 benches/syncff_sizing.py sweep --grid lengths`` (at 976b354). Bench syncff_tau prints the rates

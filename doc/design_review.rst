@@ -494,7 +494,7 @@ syncff_tau.
      - covered by
    * - 43
      - high
-     - syncff_1 regenerates with tau of 3.73 us at ss, -40 C, 0.5 V, more than twice the plan's
+     - syncff_1 regenerates with tau of 3.76 us at ss, -40 C, 0.5 V, more than twice the plan's
        schematic probe. The master latch, which resolves while CLK is high, carries the open
        slave gate and the slave's input.
      - The sizing study judges levels at ff, 25 C too. Its best pair, n 6 x 1.3 um with

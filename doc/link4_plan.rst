@@ -22,12 +22,12 @@ they are not rates for reliable operation.
      - sync2_1
      - with a third stage
    * - 0.5 V
-     - 6.83 kb/s
-     - 12.8 kb/s
+     - 6.46 kb/s
+     - 12.2 kb/s
    * - 0.35 V
-     - 0.447 kb/s
-     - 0.837 kb/s
+     - 0.417 kb/s
+     - 0.785 kb/s
 
 They come from tau and Tw of the drawn syncff_1 in bench syncff_tau (``signoff run
-signoff/ursa_sc.toml`` in the clean-clone CI run at 75342da; datasheet, "syncff_1 and
+signoff/ursa_sc.toml`` in the clean-clone CI run at 3b65dad; datasheet, "syncff_1 and
 sync2_1"). link4_prbs runs the link at these rates, and its MTBF row judges them.
