@@ -221,7 +221,7 @@ def read_threshold(log, vdd):
 
 # ANALYSIS
 
-def arrivals(time, line, edges, bit_time, vdd):
+def arrivals(time, line, edges, vdd):
     """For each source edge, the line's first crossing of VDD/2 in its direction before the next edge."""
     found = crossings(time, line, vdd / 2)
     result = []
@@ -239,7 +239,7 @@ def levels(time, line, bits, bit_time, vdd, guard):
 
     A run ends where the next source edge starts, since the line cannot move before it."""
     edges = source_edges(bits, bit_time)
-    arrived = arrivals(time, line, edges, bit_time, vdd)
+    arrived = arrivals(time, line, edges, vdd)
     if any(moment is None for moment in arrived):
         lost = sum(moment is None for moment in arrived)
         raise BenchError(f"{lost} source edges never reach the end of the line")
@@ -272,7 +272,7 @@ def judge(time, columns, bits, bit_time, vdd, clock, output, guard):
     the next rise after that starts, before it can move Q."""
     line = columns["x4"]
     edges = source_edges(bits, bit_time)
-    arrived = arrivals(time, line, edges, bit_time, vdd)
+    arrived = arrivals(time, line, edges, vdd)
     rises = [moment for moment, sense in crossings(time, columns[clock], vdd / 2) if sense > 0]
     starts = [moment for moment, sense in crossings(time, columns[clock], 0.1 * vdd) if sense > 0]
     if len(rises) < 4 or len(starts) < len(rises):
@@ -302,7 +302,7 @@ def judge(time, columns, bits, bit_time, vdd, clock, output, guard):
     return wrong, judged
 
 
-def phases_for(low_at, high_at, clock_delay):
+def phases_for(high_at, low_at, clock_delay):
     """Source phases, in bits, that land the flops' CLK rises at the two worst moments."""
     return tuple((moment - clock_delay) % 0.5 for moment in (high_at, low_at))
 
@@ -321,7 +321,7 @@ def clock_path(time, columns, bit_time, vdd):
     return (rises[-1] - source) / bit_time, (outputs[0] - rises[0]) / bit_time
 
 
-def run_rate(folder, header, sources, vdd, rate, report):
+def run_rate(folder, header, sources, vdd, rate):
     bit_time = 1 / rate
     bits = PATTERN
     tag = f"{rate:.6g}"
@@ -336,7 +336,7 @@ def run_rate(folder, header, sources, vdd, rate, report):
         raise BenchError(f"the supply is {supply(columns):g} V, not {vdd:g} V")
     high, high_at, low, low_at = levels(time, columns["x4"], bits, bit_time, vdd, guard)
 
-    phases = phases_for(low_at, high_at, delay)
+    phases = phases_for(high_at, low_at, delay)
     run_deck(folder / f"worst_{tag}", "slice", slice_deck(header, sources, bits, bit_time, phases, vdd))
     time, columns = read_paired_waves(folder / f"worst_{tag}" / "slice.txt", COLUMNS)
     wrong = 0
@@ -347,7 +347,6 @@ def run_rate(folder, header, sources, vdd, rate, report):
         judged.append(seen)
     if min(judged) < MIN_JUDGED:
         raise BenchError(f"at {tag} b/s a flop had {min(judged)} judged reads, at least {MIN_JUDGED} needed")
-    report.append((rate, wrong, high, high_at, low, low_at, delay))
     print(f"* {tag} b/s: {wrong} wrong reads of {sum(judged)}; lowest high {high:.4f} VDD at "
           f"{high_at:.5f} bit, highest low {low:.4f} VDD at {low_at:.5f} bit, past {guard:.5f} bit "
           f"after each crossing; CLK through bsrep_1 {delay:.5f} bit", file=sys.stderr)
@@ -386,9 +385,8 @@ def main(arguments=None):
     wrong = 0
     highs = []
     lows = []
-    report = []
     for rate in rates:
-        count, high, low = run_rate(folder, header, sources, vdd, rate, report)
+        count, high, low = run_rate(folder, header, sources, vdd, rate)
         wrong += count
         highs.append(high)
         lows.append(low)

@@ -62,7 +62,7 @@ def test_clock_rises_at_the_phase_after_each_half_bit():
 
 
 def test_phases_take_away_the_clock_delay_and_wrap():
-    assert bench.phases_for(0.30, 1.02, 0.05) == pytest.approx((0.47, 0.25))
+    assert bench.phases_for(1.02, 0.30, 0.05) == pytest.approx((0.47, 0.25))
 
 
 def test_rates_follow_the_corner():
