@@ -147,7 +147,7 @@ views: layouts $(SITE_LEF) liberty verilog
 	cp $(VERILOG) lib/verilog/
 
 # CHECKS
-test: venv build/extracted/bsrep_1.spice segments liberty verilog
+test: venv layouts build/extracted/bsrep_1.spice segments liberty verilog
 	$(VENV)/bin/pytest -q tests
 
 signoff: all

@@ -731,7 +731,7 @@ dfxtp_1 in its own row. A flop is wider than the 15 um tap reach, so two of them
 between a row's taps would leave diffusion out of reach.
 
 Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff
-run``. The fault that swaps the D and CLK pin labels of syncff_1 in the layout is caught by lvs.
+run``, and the kit's poly.7, which sign-off's decks leave out, in tests/test_poly7.py. The fault that swaps the D and CLK pin labels of syncff_1 in the layout is caught by lvs.
 
 Function
 --------

@@ -555,3 +555,9 @@ syncff_tau.
        0.35 V gave tau 7% short and the rates 2 to 12% high.
      - Documents say what the rates are; the step is at most 0.1 tau.
      - Bench syncff_tau; "Stated rates" in both documents.
+   * - 52
+     - high
+     - syncff_1's diffusion ran 0.205 um past a gate where a 1.0 um n finger steps to MNT's
+       0.42 um (kit poly.7, 0.25 um); sign-off's decks pass it.
+     - A stepping slot is 0.325 um wide.
+     - tests/test_poly7.py, fault poly7_step.

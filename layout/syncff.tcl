@@ -148,9 +148,13 @@ proc syncff::bare {token} {
 # Places the items from left to right and returns the right edge of the last diffusion. A slot
 # is as wide as its widest row needs: a contact between two fingers, a contact at the end of a
 # strip with 0.06 of diffusion past it, or poly spacing where a row's diffusion is not
-# contacted (a net written ~NET). Each row's contact stands at the strip's end or mid-slot.
+# contacted (a net written ~NET). Each row's contact stands at the strip's end or mid-slot. A
+# slot or gap between fingers of two widths is also wide enough for the wider part to run 0.25
+# past its gate (the kit's poly.7) and stop 0.075 short of the narrower finger's gate.
 proc syncff::place {} {
     variable items
+    variable poly_diff
+    set step [expr {$::ursa::diff_past_gate + $poly_diff}]
     set half [expr {$::ursa::contact / 2.0}]
     set between [expr {$::ursa::contact + 2 * $::ursa::contact_gate}]
     set end [expr {$::ursa::contact_gate + $::ursa::contact + $::ursa::contact_diff_end}]
@@ -178,6 +182,9 @@ proc syncff::place {} {
                         set width [expr {max($width, $left && $right ? $between : $end)}]
                     }
                     dict set item side_$row [expr {$left && $right ? "mid" : ($left ? "end" : "start")}]
+                    if {$left && $right && [syncff::steps $row $i]} {
+                        set width [expr {max($width, $step)}]
+                    }
                 }
                 # a contact mid-slot lines up with the other row's contact at a strip's end
                 set mid [ursa::ongrid [expr {$x + $width / 2.0}]]
@@ -216,6 +223,11 @@ proc syncff::place {} {
             }
             gap {
                 set width [ursa::get kit.diff_space]
+                foreach row {n p} {
+                    if {[dict get $item $row] ne "" && [syncff::steps $row $i]} {
+                        set width [expr {max($width, $step)}]
+                    }
+                }
                 dict set item x [ursa::ongrid [expr {$x + $width / 2.0}]]
             }
         }
@@ -296,6 +308,12 @@ proc syncff::neighbours {row i} {
         }
     }
     return [list $left $right]
+}
+
+# The fingers on either side of item i along its strip of row differ in width
+proc syncff::steps {row i} {
+    lassign [syncff::neighbours $row $i] left right
+    return [expr {$left ne "" && $right ne "" && abs($left - $right) > 1e-6}]
 }
 
 # y extent of a row's diffusion of width w

@@ -11,6 +11,7 @@ namespace eval ursa {
     variable contact_diff 0.06
     variable contact_diff_end 0.06
     variable contact_gate 0.055
+    variable diff_past_gate 0.25
     variable tap_contact_end 0.12
     variable li_end 0.08
     variable poly_endcap 0.13

@@ -24,11 +24,11 @@ module sync2_1 (
     assign Q = second;
 
     specify
-        // at 0.03 pF; bsrep_1 gives CLK 4.056 ns rise, 7.411 ns fall and D 2.049 ns rise, 4.487 ns fall
-        (posedge CLK => (Q +: D)) = (87.583, 94.936);
-        $setuphold(posedge CLK, D, 22.517, 8.740);
-        $width(posedge CLK, 43.014);
-        $width(negedge CLK, 66.179);
+        // at 0.03 pF; bsrep_1 gives CLK 4.059 ns rise, 7.416 ns fall and D 2.046 ns rise, 4.483 ns fall
+        (posedge CLK => (Q +: D)) = (87.801, 95.099);
+        $setuphold(posedge CLK, D, 22.514, 8.776);
+        $width(posedge CLK, 43.428);
+        $width(negedge CLK, 66.178);
     endspecify
 
 endmodule

@@ -21,11 +21,11 @@ module syncff_1 (
     assign Q = state;
 
     specify
-        // at 0.03 pF; bsrep_1 gives CLK 2.270 ns rise, 4.802 ns fall and D 2.040 ns rise, 4.474 ns fall
-        (posedge CLK => (Q +: D)) = (86.037, 93.334);
-        $setuphold(posedge CLK, D, 31.479, 19.776);
-        $width(posedge CLK, 42.309);
-        $width(negedge CLK, 65.464);
+        // at 0.03 pF; bsrep_1 gives CLK 2.268 ns rise, 4.799 ns fall and D 2.042 ns rise, 4.477 ns fall
+        (posedge CLK => (Q +: D)) = (86.258, 93.468);
+        $setuphold(posedge CLK, D, 31.481, 19.774);
+        $width(posedge CLK, 42.716);
+        $width(negedge CLK, 65.465);
     endspecify
 
 endmodule

@@ -15,6 +15,11 @@ The sign-off command `signoff` must also be on the path. It judges what the proj
 and prints a verdict as its last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that every failing item is listed in signoff/pending with its reason.
 
+The drc check of `signoff` runs the kit's sky130A_mr.drc and Magic's rules, and neither holds
+the kit's poly.7 (diffusion at least 0.25 um past a gate). The pytest suite runs that rule from
+the kit's sky130A.lydrc on every cell with layout/poly7.py, and signoff/pending keeps the item
+open.
+
 ## Commands
 
 | command | what it does |
@@ -35,7 +40,7 @@ from a clean clone.
 | path | contents |
 |---|---|
 | template/ | the cell template (rules.toml), its reader and the SITE LEF |
-| layout/ | Magic Tcl procedures shared by the generators |
+| layout/ | Magic Tcl procedures shared by the generators, and poly7.py, which runs the kit's poly.7 rule on each cell |
 | cells/NAME/ | schematic, Verilog model and layout generator of each cell |
 | benches/ | SPICE benches and their scripts |
 | char/ | the characteriser, which writes Liberty and the Verilog specify delays |
