@@ -11,6 +11,7 @@ read two CLK rises after its sample and set against the bit that was sent.
 import argparse
 import bisect
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -60,8 +61,10 @@ MASTER_NODE = "xfirst_m1"
 FIRST_Q = "mid"
 
 # The CLK path runs this many clock periods with D held high. The bsrep_1's delay is read on the
-# last rise, and the first flop's clock-to-Q on the first.
+# last rise, and the first flop's clock-to-Q on the first. The first flop's slave holds either bit
+# at the operating point, so the run sets its input node low there.
 CLOCK_PERIODS = 6
+SLAVE_NODE = "xfirst_s1"
 
 COLUMNS = ("vpwr", "a", "x4", "clka", "clkb", "qa", "qb")
 LINE_COLUMNS = ("vpwr", "a", "x4")
@@ -190,8 +193,15 @@ def clock_deck(header, sources, bit_time, vdd):
         sources.instance("xclk", "bsrep_1", {"A": "clka0", "X": "clka"}),
         "xclk_wells 0 xclk.va xclk.vbp bsrep_1_wells",
         sources.instance("xsync", CELL, {"CLK": "clka", "D": "d", "Q": "q"}),
+        f".ic v(xsync.{SLAVE_NODE})=0",
         f".tran {bit_time / STEPS_PER_BIT:.6g} {stop:.12g} 0 {bit_time / STEPS_PER_BIT:.6g}",
         ".control", "set num_threads=1", "run", f"wrdata clock.txt v(vpwr) v(clka) v(xsync.{FIRST_Q})", ".endc", ".end"]) + "\n"
+
+
+def check_clock_log(log):
+    """ngspice only warns where an initial condition names no node."""
+    if re.search(r"IC on non-existent node", log, re.IGNORECASE):
+        raise BenchError(f"the clock run found no node {SLAVE_NODE} to start low")
 
 
 def threshold_deck(header, sources, vdd):
@@ -325,7 +335,7 @@ def run_rate(folder, header, sources, vdd, rate):
     bit_time = 1 / rate
     bits = PATTERN
     tag = f"{rate:.6g}"
-    run_deck(folder / f"clock_{tag}", "clock", clock_deck(header, sources, bit_time, vdd))
+    check_clock_log(run_deck(folder / f"clock_{tag}", "clock", clock_deck(header, sources, bit_time, vdd)))
     time, columns = read_paired_waves(folder / f"clock_{tag}" / "clock.txt", ("vpwr", "clka", "mid"))
     delay, clock_to_q = clock_path(time, columns, bit_time, vdd)
     guard = GUARD_CLOCK_TO_Q * clock_to_q

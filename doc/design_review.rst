@@ -561,3 +561,9 @@ syncff_tau.
        0.42 um (kit poly.7, 0.25 um); sign-off's decks pass it.
      - A stepping slot is 0.325 um wide.
      - tests/test_poly7.py, fault poly7_step.
+   * - 53
+     - medium
+     - Bench slice_sync's CLK run took the first flop's held state from the operating point;
+       with the slot of row 52 it settled high at tt, 25 C, 0.35 V and the run gave no value.
+     - The run starts the slave's input low.
+     - tests/test_slice_sync.py; bench slice_sync.

@@ -196,6 +196,26 @@ def test_a_flop_that_never_takes_d_fails():
         bench.clock_path(time, columns, BIT, VDD)
 
 
+class StubSources:
+    files = ["cells.spice"]
+
+    @staticmethod
+    def instance(name, cell, nodes):
+        return f"{name} {' '.join(nodes.values())} 0 vpwr {cell}"
+
+
+def test_the_clock_run_starts_the_first_flop_low():
+    lines = bench.clock_deck("header.spice", StubSources(), BIT, VDD).splitlines()
+    start = lines.index(f".ic v(xsync.{bench.SLAVE_NODE})=0")
+    assert start < next(index for index, line in enumerate(lines) if line.startswith(".tran"))
+
+
+def test_a_start_on_no_node_fails():
+    bench.check_clock_log("Circuit: slice_sync\nDoing analysis at TEMP = 25\n")
+    with pytest.raises(BenchError, match=bench.SLAVE_NODE):
+        bench.check_clock_log(f"Warning : IC on non-existent node - xsync.{bench.SLAVE_NODE}, ignored\n")
+
+
 def test_too_few_clock_rises_fail():
     time, columns = clock_columns()
     short = int(len(time) / bench.CLOCK_PERIODS)
