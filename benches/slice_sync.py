@@ -29,7 +29,7 @@ CELL = "sync2_1"
 # process and supply, for ss at -40 C and tt at 25 C. Every corner runs the ss rate; tt and ff at
 # 25 C also run the tt rate. At -40 C tt and ff devices are slower than tt at 25 C, so the tt
 # rate is not theirs.
-STATED = {("ss", 0.5): 6.46e3, ("ss", 0.35): 417.0, ("tt", 0.5): 607e3, ("tt", 0.35): 84.5e3}
+STATED = {("ss", 0.5): 6.32e3, ("ss", 0.35): 415.0, ("tt", 0.5): 606e3, ("tt", 0.35): 84.9e3}
 PROCESSES = ("ss", "tt", "ff")
 TT_RATE_AT = {("tt", 25.0), ("ff", 25.0)}
 

@@ -56,10 +56,10 @@ MEASURED_EDGE = 6.5
 EARLIEST = 4.0                 # most setup of the search, always captured
 LATEST = -1.0                  # data after the clock, always missed
 STEP = 0.005
-# The step is at most 0.1 tau at every condition (0.096 tau at tt, 25 C, 0.35 V, where tau is the
-# largest share of a time unit). A step of 0.1 units, 0.5 tau there, gave a tau 7% short and Tw up
-# to 4.6 times small; against a run at 0.005 units, 0.02 gives tau within 0.6% and the stated rates
-# within 1.2%, while Tw still moves by up to 22%.
+# The step is at most 0.1 tau but at tt, 25 C, 0.35 V with D falling, where tau is the smallest
+# share of a time unit and the step is 0.103 tau. A step of 0.1 units, 0.5 tau there, gave a tau 7%
+# short and Tw up to 4.6 times small; against a run at 0.005 units, 0.02 gave tau within 0.6% and
+# the stated rates within 1.2%, while Tw still moved by up to 22%.
 LONGEST_STEP = 0.02
 
 # RUN LENGTH

@@ -751,8 +751,8 @@ alone finds where its end sags lowest inside runs of ones and rises highest insi
 past each edge's peak and a guard of three of the first flop's clock-to-Q delays. In a second run
 one flop's CLK rises at the first of those moments after every source edge and the other's at
 the second, and each sync2_1 output is read two CLK rises after its sample. The bench runs the
-stated ss rate (417 b/s at 0.35 V, 6.46 kb/s at 0.5 V) at every corner, and the stated tt rate
-(84.5 and 607 kb/s) also at tt and ff, 25 C. It also sweeps D at DC with CLK low and gives the D
+stated ss rate (415 b/s at 0.35 V, 6.32 kb/s at 0.5 V) at every corner, and the stated tt rate
+(84.9 and 606 kb/s) also at tt and ff, 25 C. It also sweeps D at DC with CLK low and gives the D
 level at which the first master's input node crosses VDD/2.
 
 .. list-table::
@@ -764,12 +764,12 @@ level at which the first master's input node crosses VDD/2.
      - highest low
      - D threshold
    * - tt, 25 C, 0.5 V
-     - 0 of 196
+     - 0 of 192
      - 0.9996 VDD
      - 0.0000 VDD
      - 0.608 VDD
    * - tt, 25 C, 0.35 V
-     - 0 of 169
+     - 0 of 176
      - 0.993 VDD
      - 0.0003 VDD
      - 0.708 VDD
@@ -789,21 +789,21 @@ level at which the first master's input node crosses VDD/2.
      - 0.0001 VDD
      - 0.693 VDD
    * - ff, 25 C, 0.35 V
-     - 6 of 176
-     - 0.595 VDD
+     - 6 of 188
+     - 0.597 VDD
      - 0.003 VDD
      - 0.894 VDD
 
 At ff, 25 C, 0.35 V the row slice_wrong_reads fails (``ursa_sc:spec:slice_wrong_reads``): four
-reads at 417 b/s and two at 84.5 kb/s take a 1 as 0, with D at 0.60 to 0.70 VDD at the CLK edge.
+reads at 415 b/s and two at 84.9 kb/s take a 1 as 0, with D at 0.60 to 0.72 VDD at the CLK edge.
 After a rising edge that follows a long low, G of each bsrep_4 climbs from its boosted low towards
 its held level by MPD's leakage, and each stage's output sags while G passes, more at each stage.
-The end of the line sags lowest about 50 us after the source edge at 417 b/s, and 4.1 bits after
-it at 84.5 kb/s, inside a run of ones. The D threshold comes from the lvt p devices, which at that
+The end of the line sags lowest about 50 us after the source edge at 415 b/s, and 4.1 bits after
+it at 84.9 kb/s, inside a run of ones. The D threshold comes from the lvt p devices, which at that
 corner conduct far more than the n devices beside them.
 
-The figures above come from the clean-clone CI run at 3b65dad (``signoff run
-signoff/ursa_sc.toml`` under ``make check``). Scratch runs on the tree of 7a56ea1 use the kit's
+The figures above come from ``signoff run signoff/ursa_sc.toml --only spec`` on the tree of
+1674bc2 with the stated rates of this datasheet set in bench slice_sync. Scratch runs on the tree of 7a56ea1 use the kit's
 library sections and ngspice's own start-up in place of sign-off's model set-up and start-up
 settings. At ff, 25 C, 0.35 V they show G of each stage climbing from about -0.7 VDD to a held
 0.69 VDD and the sag growing stage by stage (0.97, 0.94, 0.88 and 0.56 VDD at the four segment
@@ -833,62 +833,65 @@ the metastable one. Figures are the larger of D rising and D falling.
      - dfxtp_1 Tw
    * - tt, 25 C, 0.5 V
      - 29.9 ns
-     - 4.20 ns
-     - 0.46%
+     - 4.18 ns
+     - 0.39%
      - 0.68
      - 27.5 us
      - 40.5 ns
    * - tt, 25 C, 0.35 V
-     - 218 ns
-     - 137 ns
-     - 0.27%
+     - 217 ns
+     - 143 ns
+     - 0.50%
      - 0.69
      - 283 us
      - 7.14 us
    * - ss, -40 C, 0.5 V
-     - 3.76 us
-     - 32.9 ns
-     - 0.38%
-     - 0.89
+     - 3.77 us
+     - 49.4 ns
+     - 0.45%
+     - 0.90
      - not measured
      -
    * - ss, -40 C, 0.35 V
      - 59.8 us
-     - 4.62 us
-     - 0.16%
+     - 5.05 us
+     - 0.15%
      - 0.61
      - not measured
      -
    * - ff, 25 C, 0.5 V
-     - 7.79 ns
-     - 3.07 ns
-     - 0.16%
-     - 0.66
+     - 7.80 ns
+     - 3.04 ns
+     - 0.15%
+     - 0.65
      - 2.95 us
      - 5.85 ns
    * - ff, 25 C, 0.35 V
-     - 92.3 ns
-     - 83.0 ns
-     - 6.29%
+     - 92.1 ns
+     - 75.3 ns
+     - 6.23%
      - 0.85
      - 28.4 us
      - 445 ns
 
-The bench's longest time step is 0.02 of a flop's clock-to-Q, at most 0.1 tau at every condition
-(0.096 tau at tt, 25 C, 0.35 V). Against a run at a quarter of that step, tau lies within 0.6%
-and the stated rates within 1.2%, while Tw moves by up to 22%.
+The bench's longest time step is 0.02 of a flop's clock-to-Q. That is at most 0.1 tau, but at
+tt, 25 C, 0.35 V with D falling, where it is 0.103 tau. In the run at 3b65dad a run at a quarter
+of that step gave tau within 0.6% and the stated rates within 1.2%, while Tw moved by up to 22%.
+A step of 0.018 of clock-to-Q (``signoff run signoff/ursa_sc.toml --only spec`` on the tree of
+1674bc2) moved tau at ff, 25 C, 0.35 V by +3.7% and its fit against bisection to 6.9%, and there
+the rising bisection of dfxtp_1 did not bracket its metastable offset, so that row gave no value.
 
 The locked row syncff1_tau_fit (at most 10%) holds at every condition. The bisection delays at
-ss, -40 C, 0.5 V, with D rising, are 12.9, 21.5, 30.2 and 38.8 us at offsets of 1, 1e-1, 1e-2
+ss, -40 C, 0.5 V, with D rising, are 12.5, 21.0, 29.7 and 38.4 us at offsets of 1, 1e-1, 1e-2
 and 1e-3 of the largest fitted offset. The kit's dfxtp_1 uses standard-threshold devices, so at
-0.5 V it regenerates about a thousand times slower (tau ratio 1.1e-3 at tt, 0.5 V, 7.7e-4 at tt,
+0.5 V it regenerates about a thousand times slower (tau ratio 1.1e-3 at tt, 0.5 V, 7.6e-4 at tt,
 0.35 V, and 2.6e-3 and 3.2e-3 at ff). At ss, -40 C its tau is about 35 of its own clock-to-Q
 delays, past the bench's run length, so it is not measured there and the row syncff1_tau_ratio
 stays open at ss (``ursa_sc:spec:syncff1_tau_ratio``).
 
 The hand check compares the fitted tau with the growth time of the master pair's linearised
 two-port at its trip point, whose admittance is read quasi-statically. It holds its factor of 1.5
-at four conditions and misses at ss, 0.35 V and ff, 0.5 V, where the fitted tau is 0.61 and 0.66
+at four conditions and misses at ss, 0.35 V and ff, 0.5 V, where the fitted tau is 0.61 and 0.65
 of it (``ursa_sc:spec:syncff1_tau_gm``). The slave's input hangs on M2 through the
 transmission gate, whose p device is at L 0.55. The quasi-static admittance counts all of the
 slave input's capacitance, which the regeneration sees only through the gate.
@@ -910,24 +913,24 @@ years, from the larger tau and the larger Tw of the drawn syncff_1:
      - sync2_1
      - with a third stage
    * - ss, -40 C, 0.5 V
-     - 6.46 kb/s
-     - 12.2 kb/s
+     - 6.32 kb/s
+     - 11.9 kb/s
    * - ss, -40 C, 0.35 V
-     - 0.417 kb/s
-     - 0.785 kb/s
+     - 0.415 kb/s
+     - 0.782 kb/s
    * - tt, 25 C, 0.5 V
-     - 607 kb/s
-     - 1159 kb/s
+     - 606 kb/s
+     - 1157 kb/s
    * - tt, 25 C, 0.35 V
-     - 84.5 kb/s
-     - 161 kb/s
+     - 84.9 kb/s
+     - 162 kb/s
 
 The rates at ss, -40 C are the ones that link4's specification takes. Tw came out far below the
 plan's estimate of two tau, which lifts the rates, and tau came out more than twice the plan's
 schematic probe at ss, which lowers them.
 
-The figures in this section come from the clean-clone CI run at 3b65dad (``signoff run
-signoff/ursa_sc.toml`` under ``make check``), but the sizing study's taus, which come from
+The figures in this section come from the clean-clone CI run at 1674bc2 (``signoff run
+signoff/ursa_sc.toml`` under ``make check``), but the sizing study's taus and the runs named above, which come from
 ``python3 benches/syncff_sizing.py sweep`` (widths grid, on the tree of 75342da) and ``python3
 benches/syncff_sizing.py sweep --grid lengths`` (at 976b354). Bench syncff_tau prints the rates
 through benches/syncff_rates.py.

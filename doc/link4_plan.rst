@@ -22,12 +22,12 @@ they are not rates for reliable operation.
      - sync2_1
      - with a third stage
    * - 0.5 V
-     - 6.46 kb/s
-     - 12.2 kb/s
+     - 6.32 kb/s
+     - 11.9 kb/s
    * - 0.35 V
-     - 0.417 kb/s
-     - 0.785 kb/s
+     - 0.415 kb/s
+     - 0.782 kb/s
 
 They come from tau and Tw of the drawn syncff_1 in bench syncff_tau (``signoff run
-signoff/ursa_sc.toml`` in the clean-clone CI run at 3b65dad; datasheet, "syncff_1 and
+signoff/ursa_sc.toml`` in the clean-clone CI run at 1674bc2; datasheet, "syncff_1 and
 sync2_1"). link4_prbs runs the link at these rates, and its MTBF row judges them.

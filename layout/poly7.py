@@ -66,20 +66,20 @@ def read_report(path):
 
 
 # RUN
-def check(gds, deck=None, folder=None):
+def check(gds, deck=None):
     """Runs the deck's front-end rules on one GDS and returns the places of its poly.7 items."""
     gds = Path(gds)
     if not gds.is_file():
         raise Poly7Error(f"no layout {gds}")
     deck = Path(deck) if deck else kit_deck()
-    with tempfile.TemporaryDirectory(dir=folder) as run:
+    with tempfile.TemporaryDirectory() as run:
         copy = Path(run) / "feol.lydrc"
         copy.write_text(switched_deck(deck.read_text()))
         report = Path(run) / "report.lyrdb"
         result = subprocess.run(
             ["klayout", "-b", "-r", str(copy), "-rd", f"input={gds.resolve()}",
              "-rd", f"report={report}"],
-            capture_output=True, text=True, timeout=600)
+            capture_output=True, text=True)
         if result.returncode != 0:
             tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
             raise Poly7Error(f"klayout stopped with {result.returncode} on {gds}:\n{tail}")

@@ -66,14 +66,15 @@ def test_phases_take_away_the_clock_delay_and_wrap():
 
 
 def test_rates_follow_the_corner():
-    assert bench.rates_for("ss", -40, 0.35) == [417.0]
-    assert bench.rates_for("tt", 25, 0.5) == [6.46e3, 607e3]
-    assert bench.rates_for("ff", 25, 0.35) == [417.0, 84.5e3]
+    stated = bench.STATED
+    assert bench.rates_for("ss", -40, 0.35) == [stated["ss", 0.35]]
+    assert bench.rates_for("tt", 25, 0.5) == [stated["ss", 0.5], stated["tt", 0.5]]
+    assert bench.rates_for("ff", 25, 0.35) == [stated["ss", 0.35], stated["tt", 0.35]]
 
 
 def test_the_tt_rate_is_not_run_at_minus_40():
-    assert bench.rates_for("ff", -40, 0.35) == [417.0]
-    assert bench.rates_for("tt", -40, 0.5) == [6.46e3]
+    assert bench.rates_for("ff", -40, 0.35) == [bench.STATED["ss", 0.35]]
+    assert bench.rates_for("tt", -40, 0.5) == [bench.STATED["ss", 0.5]]
 
 
 def test_unknown_process_or_supply_fails():
