@@ -731,7 +731,8 @@ dfxtp_1 in its own row. A flop is wider than the 15 um tap reach, so two of them
 between a row's taps would leave diffusion out of reach.
 
 Both cells pass drc, abutment, lvs, pex, lef, original, logic, liberty and arcs in ``signoff
-run``, and the kit's poly.7, which sign-off's decks leave out, in tests/test_poly7.py. The fault that swaps the D and CLK pin labels of syncff_1 in the layout is caught by lvs.
+run``, and the kit's poly.7, which sign-off's decks leave out, in tests/test_poly7.py. The fault
+that swaps the D and CLK pin labels of syncff_1 in the layout is caught by lvs.
 
 Function
 --------
@@ -803,9 +804,9 @@ it at 84.9 kb/s, inside a run of ones. The D threshold comes from the lvt p devi
 corner conduct far more than the n devices beside them.
 
 The figures above come from ``signoff run signoff/ursa_sc.toml --only spec`` on the tree of
-1674bc2 with the stated rates of this datasheet set in bench slice_sync. Scratch runs on the tree of 7a56ea1 use the kit's
-library sections and ngspice's own start-up in place of sign-off's model set-up and start-up
-settings. At ff, 25 C, 0.35 V they show G of each stage climbing from about -0.7 VDD to a held
+1674bc2 with the stated rates of this datasheet set in bench slice_sync. Scratch runs on the tree
+of 7a56ea1 use the kit's library sections and ngspice's own start-up in place of sign-off's model
+set-up and start-up settings. At ff, 25 C, 0.35 V they show G of each stage climbing from about -0.7 VDD to a held
 0.69 VDD and the sag growing stage by stage (0.97, 0.94, 0.88 and 0.56 VDD at the four segment
 ends, 48 us after the edge), and a DC sweep of the schematic syncff_1 gives a D threshold of 0.897
 VDD, against 0.894 VDD for the extracted cell in sign-off. At ff, -40 C, 0.35 V, which is not a
@@ -875,8 +876,9 @@ the metastable one. Figures are the larger of D rising and D falling.
      - 445 ns
 
 The bench's longest time step is 0.02 of a flop's clock-to-Q. That is at most 0.1 tau, but at
-tt, 25 C, 0.35 V with D falling, where it is 0.103 tau. In the run at 3b65dad a run at a quarter
-of that step gave tau within 0.6% and the stated rates within 1.2%, while Tw moved by up to 22%.
+tt, 25 C, 0.35 V with D falling, where it is 0.103 tau. Before the poly.7 slot (layout of
+3b65dad), a run at a quarter of that step gave tau within 0.6% and the stated rates within 1.2%,
+while Tw moved by up to 22%.
 A step of 0.018 of clock-to-Q (``signoff run signoff/ursa_sc.toml --only spec`` on the tree of
 1674bc2) moved tau at ff, 25 C, 0.35 V by +3.7% and its fit against bisection to 6.9%, and there
 the rising bisection of dfxtp_1 did not bracket its metastable offset, so that row gave no value.
@@ -930,7 +932,8 @@ plan's estimate of two tau, which lifts the rates, and tau came out more than tw
 schematic probe at ss, which lowers them.
 
 The figures in this section come from the clean-clone CI run at 1674bc2 (``signoff run
-signoff/ursa_sc.toml`` under ``make check``), but the sizing study's taus and the runs named above, which come from
-``python3 benches/syncff_sizing.py sweep`` (widths grid, on the tree of 75342da) and ``python3
-benches/syncff_sizing.py sweep --grid lengths`` (at 976b354). Bench syncff_tau prints the rates
+signoff/ursa_sc.toml`` under ``make check``), but those of runs named above with their own trees
+and the sizing study's taus, which come from ``python3 benches/syncff_sizing.py sweep`` (widths
+grid, on the tree of 75342da) and ``python3 benches/syncff_sizing.py sweep --grid lengths`` (at
+976b354). Bench syncff_tau prints the rates
 through benches/syncff_rates.py.

@@ -76,10 +76,13 @@ def check(gds, deck=None):
         copy = Path(run) / "feol.lydrc"
         copy.write_text(switched_deck(deck.read_text()))
         report = Path(run) / "report.lyrdb"
-        result = subprocess.run(
-            ["klayout", "-b", "-r", str(copy), "-rd", f"input={gds.resolve()}",
-             "-rd", f"report={report}"],
-            capture_output=True, text=True)
+        try:
+            result = subprocess.run(
+                ["klayout", "-b", "-r", str(copy), "-rd", f"input={gds.resolve()}",
+                 "-rd", f"report={report}"],
+                capture_output=True, text=True)
+        except FileNotFoundError:
+            raise Poly7Error("klayout is not on the path") from None
         if result.returncode != 0:
             tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
             raise Poly7Error(f"klayout stopped with {result.returncode} on {gds}:\n{tail}")

@@ -121,6 +121,13 @@ def test_an_item_without_a_place_fails(tmp_path):
         read_report(path)
 
 
+def test_no_klayout_fails(monkeypatch, tmp_path):
+    layout = jog(tmp_path, 0.25)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(Poly7Error, match="klayout is not on the path"):
+        check(layout)
+
+
 def test_no_kit_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(Poly7Error, match="PDK_ROOT"):
